@@ -1,0 +1,72 @@
+function: held output against the sampled input over a full-scale staircase
+.include circuits/sample_hold.spice
+.include benches/fixture.inc
+.include benches/clocks.inc
+
+* INPUTS THROUGH 500 OHM
+* 16 cycles at mid-scale for the common mode, then nine levels from -0.7 V to +0.7 V.
+* Each level is set at 700 ns of the cycle before, while the input switches are open.
+Vsigp sigp 0 pwl(0 {vdd/2}
++ 15.700u {vdd/2}       15.701u {vdd/2-0.3500}
++ 16.700u {vdd/2-0.3500} 16.701u {vdd/2-0.2625}
++ 17.700u {vdd/2-0.2625} 17.701u {vdd/2-0.1750}
++ 18.700u {vdd/2-0.1750} 18.701u {vdd/2-0.0875}
++ 19.700u {vdd/2-0.0875} 19.701u {vdd/2}
++ 20.700u {vdd/2}       20.701u {vdd/2+0.0875}
++ 21.700u {vdd/2+0.0875} 21.701u {vdd/2+0.1750}
++ 22.700u {vdd/2+0.1750} 22.701u {vdd/2+0.2625}
++ 23.700u {vdd/2+0.2625} 23.701u {vdd/2+0.3500})
+Vsign sign 0 pwl(0 {vdd/2}
++ 15.700u {vdd/2}       15.701u {vdd/2+0.3500}
++ 16.700u {vdd/2+0.3500} 16.701u {vdd/2+0.2625}
++ 17.700u {vdd/2+0.2625} 17.701u {vdd/2+0.1750}
++ 18.700u {vdd/2+0.1750} 18.701u {vdd/2+0.0875}
++ 19.700u {vdd/2+0.0875} 19.701u {vdd/2}
++ 20.700u {vdd/2}       20.701u {vdd/2-0.0875}
++ 21.700u {vdd/2-0.0875} 21.701u {vdd/2-0.1750}
++ 22.700u {vdd/2-0.1750} 22.701u {vdd/2-0.2625}
++ 23.700u {vdd/2-0.2625} 23.701u {vdd/2-0.3500})
+Rsp sigp inp 500
+Rsn sign inn 500
+
+* TRIM AT THE CENTRE CODE
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 {vdd}
+Vtrim2 trim2 0 {vdd}
+Vtrim1 trim1 0 {vdd}
+Vtrim0 trim0 0 {vdd}
+Vhalf half 0 {vdd}
+
+.options reltol=1e-4
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) v(xdut.xcm.vcmo)
+tran 5n 25u 15u
+
+let sampled = v(inp) - v(inn)
+let held = v(outp) - v(outn)
+let outcm = (v(outp) + v(outn)) / 2 - v(xdut.xcm.vcmo)
+
+* Common mode settled before the first level
+meas tran cm_start find outcm at=15.989u
+let cm_start_mv = cm_start * 1000
+print cm_start_mv
+
+let worst = 0
+let k = 0
+while k < 9
+  let tsample = (16 + k) * 1u + 525n
+  let thold = (16 + k) * 1u + 989n
+  meas tran vsampled find sampled at=$&tsample
+  meas tran vheld find held at=$&thold
+  let error = abs(vheld - vsampled)
+  if error > worst
+    let worst = error
+  end
+  let k = k + 1
+end
+let held_err_mv = worst * 1000
+print held_err_mv
+rusage cputime
+.endc
+.end

@@ -1,0 +1,140 @@
+# Integrated .noise totals split by block, and the sampled kT/C they should add up to
+
+namespace eval ::noise_budget {
+    variable boltzmann 1.380649e-23
+    variable mos_parts {1overf id igb igd igs rbdb rbpb rbpd rbps rbsb rd rg rs}
+}
+
+# Reads "name = value" lines as ngspice prints them; any other non-blank line is an error
+proc ::noise_budget::read_values {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set values [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$path line $line_number is not a name and a value: $line"
+        }
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            error "$path line $line_number has no number: $line"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        error "$path holds no values"
+    }
+    return $values
+}
+
+# Block of a device from its instance path
+proc ::noise_budget::block_of {device} {
+    foreach {pattern block} {
+        *xdut.xamp.*  ota
+        *xdut.xcore.* input_switch
+        *xdut.xflip.* flip_switch
+        *xdut.xcm.*   reference
+        *xdut.xtrim.* trim
+        rsp           source
+        rsn           source
+    } {
+        if {[string match $pattern $device]} {
+            return $block
+        }
+    }
+    return bench
+}
+
+# Splits the onoise_total entries of one noise2 plot into the total, the power of
+# each block and the flicker power. Powers in V^2.
+proc ::noise_budget::split_plot {values} {
+    variable mos_parts
+
+    if {![dict exists $values onoise_total]} {
+        error "no onoise_total"
+    }
+    set total [expr {[dict get $values onoise_total] ** 2}]
+    set blocks [dict create]
+    set flicker 0.0
+    set device_sum 0.0
+
+    dict for {name value} $values {
+        if {![string match onoise_total?* $name]} {
+            continue
+        }
+        set rest [string range $name [string length onoise_total] end]
+        set power [expr {double($value) ** 2}]
+
+        if {[string index $rest 0] eq "."} {
+            set part [lindex [split $rest .] end]
+            if {$part in $mos_parts} {
+                if {$part eq "1overf"} {
+                    set flicker [expr {$flicker + $power}]
+                }
+                continue
+            }
+            set device [string range $rest 3 end]
+        } elseif {[string index $rest 0] eq "_"} {
+            if {[regexp {_(thermal|1overf)$} $rest -> part]} {
+                if {$part eq "1overf"} {
+                    set flicker [expr {$flicker + $power}]
+                }
+                continue
+            }
+            set device [string range $rest 1 end]
+        } else {
+            error "unknown noise entry $name"
+        }
+
+        set block [block_of $device]
+        dict incr blocks $block 0
+        dict set blocks $block [expr {[dict get $blocks $block] + $power}]
+        set device_sum [expr {$device_sum + $power}]
+    }
+
+    if {$total <= 0 || abs($device_sum - $total) > 0.02 * $total} {
+        error [format "device noise adds up to %.4g V^2, the total is %.4g V^2" $device_sum $total]
+    }
+    return [dict create total $total blocks $blocks flicker $flicker]
+}
+
+# Combines the hold and track plots; beta, cs and temp_c give the expected sampled
+# noise 2kT/(beta Cs). Results in uV and percent of the total power.
+proc ::noise_budget::budget {hold track beta cs temp_c} {
+    variable boltzmann
+
+    set hold [split_plot $hold]
+    set track [split_plot $track]
+    set total [expr {[dict get $hold total] + [dict get $track total]}]
+
+    set share [dict create]
+    foreach part [list $hold $track] {
+        dict for {block power} [dict get $part blocks] {
+            dict incr share $block 0
+            dict set share $block [expr {[dict get $share $block] + 100.0 * $power / $total}]
+        }
+    }
+    foreach block {ota input_switch flip_switch reference trim source bench} {
+        if {![dict exists $share $block]} {
+            dict set share $block 0.0
+        }
+    }
+
+    set expected [expr {2.0 * $boltzmann * ($temp_c + 273.15) / ($beta * $cs)}]
+    return [dict create \
+        noise_uv [expr {sqrt($total) * 1e6}] \
+        hold_uv [expr {sqrt([dict get $hold total]) * 1e6}] \
+        track_uv [expr {sqrt([dict get $track total]) * 1e6}] \
+        ktc_expected_uv [expr {sqrt($expected) * 1e6}] \
+        ktc_ratio [expr {sqrt([dict get $track total] / $expected)}] \
+        switch_share_pct [expr {[dict get $share input_switch] + [dict get $share flip_switch]}] \
+        ota_share_pct [dict get $share ota] \
+        source_share_pct [dict get $share source] \
+        reference_share_pct [dict get $share reference] \
+        flicker_share_pct [expr {100.0 * ([dict get $hold flicker] + [dict get $track flicker]) / $total}]]
+}

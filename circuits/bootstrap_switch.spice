@@ -1,0 +1,110 @@
+.subckt bootstrap_switch in out trk vdd vss
+
+* CLOCK BUFFERS
+XMi1n ckn trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on trk
+XMi1p ckn trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small load on trk
+XMi2n ck ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the delay line and both gates
+XMi2p ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the delay line and both gates
+
+* DELAY LINE
+XMd1n dly1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
+XMd1p dly1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
+XMd2n dly2 dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
+XMd2p dly2 dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
+XMd3n dly3 dly2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
+XMd3p dly3 dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
+XMd4n dly4 dly3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
+XMd4p dly4 dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
+XMd5n dly5 dly4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
+XMd5p dly5 dly4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
+XMd6n dly6 dly5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
+XMd6p dly6 dly5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
+
+* DISCHARGE ENABLE
+* The gate discharge is released as soon as the clock rises but enabled only
+* after the delay line, once the bottom plate reset has brought the gate down
+* to about VDD. Enabling it earlier puts 2.4 V or more across the cascode.
+XMe1n discharge ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMe2n discharge dly6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMe1p discharge_stack ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, rise near the fall time
+XMe2p discharge dly6 discharge_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, rise near the fall time
+XMf1n boost discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMf1p boost discharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise, spreads the main gate charge over about 150 ps
+
+* BOTTOM PLATE RESET
+* The reset is asserted as soon as the clock falls and released only after
+* the boost enable has settled, so the plate stays held while the main gate
+* charges from the bootstrap capacitor.
+XMr1n ready1 boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMr1p ready1 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
+XMr2n ready2 ready1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMr2p ready2 ready1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
+XMr3n ready3 ready2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMr3p ready3 ready2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
+XMr4n ready ready3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMr4p ready ready3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
+XMb1n reset ready reset_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, drives the 10 um reset device
+XMb2n reset_stack ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, drives the 10 um reset device
+XMb1p reset ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, bottom plate falls slowly enough for the gate to follow
+XMb2p reset ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the reset on against clock kicks
+
+* BOOTSTRAP CAPACITOR
+XCb boot bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.49 pF, Vgs 0.88 to 0.93 VDD with the gate load
+XMcharge vdd gate boot boot sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; recharges 0.49 pF within the hold phase and feeds part of the turn-on charge
+XMbottom bottom reset vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; keeps the plate within 30 mV of vss while the gate charges
+
+* GATE DRIVE
+XMpass gate pass_gate boot boot sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate follows the top plate at the turn-off edge
+XMpassdown pass_gate boost bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt so that pass_gate reaches the input level at 1.98 V
+XMpassup pass_gate boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMinput bottom gate in body sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak against the reset device, plate settles within 3 ns of turn-on
+
+* GATE DISCHARGE
+* The cascode sits in its own p-well in the deep n-well, with the body on
+* its source, because its drain reaches vin + VDD.
+XMcascode gate vdd cascode cascode sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds its source near VDD - Vt while the gate is high
+XMdischarge cascode discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; main gate below vin + 0.3 V within 2.1 ns at ss_cold
+
+* MAIN SWITCH
+* The main device, the input device and the body switch share one p-well in
+* the deep n-well. The body follows the input while on and is pulled to vss
+* in hold, so that no junction is forward biased.
+XMmain out gate in body sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; Ron 96 ohm at ss_hot
+XMbodyon body gate in body sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; settles the well within the turn-on
+XMbodyoff body discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enabled with the gate discharge
+
+* WIRE AND WELL LOADS
+Cwin in vss 20f
+Cwout out vss 20f
+Cwtrk trk vss 20f
+Cwvdd vdd vss 20f
+Cwckn ckn vss 5f
+Cwck ck vss 5f
+Cwdly1 dly1 vss 5f
+Cwdly2 dly2 vss 5f
+Cwdly3 dly3 vss 5f
+Cwdly4 dly4 vss 5f
+Cwdly5 dly5 vss 5f
+Cwdly6 dly6 vss 5f
+Cwdischarge discharge vss 5f
+Cwdischargestack discharge_stack vss 2f
+Cwboost boost vss 5f
+Cwready1 ready1 vss 5f
+Cwready2 ready2 vss 5f
+Cwready3 ready3 vss 5f
+Cwready ready vss 5f
+Cwreset reset vss 5f
+Cwresetstack reset_stack vss 2f
+Cwboot boot vss 5f
+Cwbottom bottom vss 5f
+Cwgate gate vss 5f
+Cwpassgate pass_gate vss 5f
+Cwcascode cascode vss 5f
+Cwbody body vss 5f
+Cwmim bottom vss 12f ; MIM bottom plate to substrate
+Cwnwell boot vss 10f ; n-well of the boot devices to substrate
+Cwpwell body vdd 25f ; main p-well to deep n-well
+Cwpwellcascode cascode vdd 5f ; cascode p-well to deep n-well
+Cwdnw vdd vss 30f ; deep n-well to substrate
+
+.ends

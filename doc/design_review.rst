@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan. Each finding below was worked as a concrete case, then
+fixed in the plan. A second reading of the plan later added R12 to R14. The last
+column names the test or run that covers each finding, or says that it is still
+planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The half-LSB cell was on during the search and off after it. A +0.20 mV
+       offset ended on code 14 with -0.87 mV left, and over a uniform spread 54% of
+       power-ups missed 0.6 mV.
+     - high
+     - The cell adds in the direction of a rising code, is off during the search
+       and on after it.
+     - ``offset`` rows at tt (20 samples). The logic-bench case with known offsets
+       is planned.
+   * - R2
+     - The summing nodes and the CMFB node had no DC path, so ``.op`` put the output
+       common mode at a rail and ``.ac`` and ``.noise`` ran around a saturated OTA.
+     - high
+     - Bench-only 1 Tohm paths to the mid-hold voltages of a settling run, and
+       operating-point checks that fail the bench. Records and trim decisions start
+       after 16 cycles.
+     - ``noise`` and ``stability`` print and check their operating points;
+       ``startup`` row; warm-up in ``sfdr`` and ``offset``.
+   * - R3
+     - ``trim_sar`` read a free-running comparator 11 ns after the host's sampling
+       instant, after S3 had opened and S4 had shorted the outputs.
+     - high
+     - The host comparator is a latch strobed at 989 ns that holds its decision.
+       An unknown ``cmp`` reads as 0.
+     - ``offset`` bench comparator. Logic-bench cases for a stuck and an unknown
+       ``cmp`` are planned.
+   * - R4
+     - Built as drawn, ``sump`` drove the input beside ``outp`` and the hold loop
+       latched to a rail.
+     - high
+     - ``sump`` drives the inverting input. A rising trim code raises
+       ``outp - outn``.
+     - ``function_tt`` row, the planted fault ``sump_noninverting``, and the sign
+       check in the ``offset`` bench.
+   * - R5
+     - Regular-Vt switches are nearly off at 0.8 to 1.0 V at ss_cold, so S2 could
+       not restore the summing nodes within track and S3 put a pole in the loop.
+     - high
+     - lvt devices for S2, S3, S4 and the CMFB switches.
+     - ``function``, ``settle``, ``sfdr`` and ``pm_hold`` at ss_cold. The own check
+       of switch resistance at ss_cold and the slow-and-cold crossing are planned.
+   * - R6
+     - A trim current fixed by ``ibias`` moves the span and the LSB with 1/gm1,
+       about 30% across the corners.
+     - medium
+     - Span and LSB are stated at the output. The unit current must track gm1.
+     - ``offset`` rows at tt. The gm1-tracking DAC and the own check of span and
+       LSB on every corner are planned.
+   * - R7
+     - At turn-off the gate pull-down cascode of the bootstrapped switch saw 2.4 to
+       2.8 V at ff_hot.
+     - medium
+     - Turn-off is sequenced: the capacitor's bottom plate is pulled down first and
+       the gate pull-down is enabled a few gate delays later.
+     - Stress check on the ``function`` run (every terminal pair of every
+       ``sampler_core`` device, fail above 1.98 V).
+   * - R8
+     - The noise budget assumed nf of 2 and no flicker, and reached 117 to 131 uV
+       at ff_hot.
+     - medium
+     - nf of 2.8, current sources at L of 2 um or more, and a 1 pF band limit per
+       output.
+     - ``noise`` row at 85 C on every corner, with the switch, OTA and flicker
+       shares.
+   * - R9
+     - The common-mode loop was checked in hold only, and has about 3.5 degrees
+       less margin in track.
+     - medium
+     - The CM loop is measured in both states and the worse is printed.
+     - ``pm_cm`` row.
+   * - R10
+     - The CPU budget assumed default tolerances.
+     - medium
+     - CPU time of each bench at tt recorded with the tolerances that its row needs.
+     - ``doc/cpu.rst``.
+   * - R11
+     - The distortion terms were added in power where they add in amplitude, so
+       the table did not support 74 dB.
+     - low
+     - OTA line at -84 dBc and settling at -95 dBc.
+     - ``sfdr`` and ``sfdr_stretch`` rows.
+   * - R12
+     - The noise bench silenced the source resistors in track. Since the sampled
+       noise is kT/C for any driver resistance, the bench then read only the
+       switches' part, about half the sampled power (46 against 65 uV at ff_hot),
+       and a circuit with 134 uV could pass the 130 uV row.
+     - high
+     - The source resistors stay noisy in the track ``.noise`` run, and the bench
+       fails unless the sampled noise is within 15% of 2kT/(beta Cs).
+     - ``noise`` bench check; tests in ``tests/noise.test``.
+   * - R13
+     - A trim unit current set from a supply ladder tap scales with VDD. Trimmed at
+       1.98 V, an 8 mV offset would keep about 1.5 mV when the rail sags to 1.62 V.
+     - medium
+     - The unit current must come from a supply-independent voltage across a gm1
+       replica, and a check must trim at 1.98 V and measure at 1.62 V.
+     - Planned with the gm1-tracking DAC; listed in ``signoff/pending``.
+   * - R14
+     - With one comparator decision per bit, noise of about 100 uV makes the last
+       decision wrong in a few percent of power-ups, leaving 0.62 mV. Noiseless
+       transients cannot show it.
+     - medium
+     - ``trim_sar`` takes a majority of ``VOTES`` held samples per bit (15 in the
+       product). The transistor bench, whose transients are noiseless, sets one.
+     - ``offset`` bench with one vote. The vote under injected noise is planned in
+       the model.
