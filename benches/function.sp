@@ -6,26 +6,28 @@ function: held output against the sampled input over a full-scale staircase
 * INPUTS THROUGH 500 OHM
 * 16 cycles at mid-scale for the common mode, then nine levels from -0.7 V to +0.7 V.
 * Each level is set at 700 ns of the cycle before, while the input switches are open.
-Vsigp sigp 0 pwl(0 {vdd/2}
-+ 15.700u {vdd/2}       15.701u {vdd/2-0.3500}
-+ 16.700u {vdd/2-0.3500} 16.701u {vdd/2-0.2625}
-+ 17.700u {vdd/2-0.2625} 17.701u {vdd/2-0.1750}
-+ 18.700u {vdd/2-0.1750} 18.701u {vdd/2-0.0875}
-+ 19.700u {vdd/2-0.0875} 19.701u {vdd/2}
-+ 20.700u {vdd/2}       20.701u {vdd/2+0.0875}
-+ 21.700u {vdd/2+0.0875} 21.701u {vdd/2+0.1750}
-+ 22.700u {vdd/2+0.1750} 22.701u {vdd/2+0.2625}
-+ 23.700u {vdd/2+0.2625} 23.701u {vdd/2+0.3500})
-Vsign sign 0 pwl(0 {vdd/2}
-+ 15.700u {vdd/2}       15.701u {vdd/2+0.3500}
-+ 16.700u {vdd/2+0.3500} 16.701u {vdd/2+0.2625}
-+ 17.700u {vdd/2+0.2625} 17.701u {vdd/2+0.1750}
-+ 18.700u {vdd/2+0.1750} 18.701u {vdd/2+0.0875}
-+ 19.700u {vdd/2+0.0875} 19.701u {vdd/2}
-+ 20.700u {vdd/2}       20.701u {vdd/2-0.0875}
-+ 21.700u {vdd/2-0.0875} 21.701u {vdd/2-0.1750}
-+ 22.700u {vdd/2-0.1750} 22.701u {vdd/2-0.2625}
-+ 23.700u {vdd/2-0.2625} 23.701u {vdd/2-0.3500})
+* The input common mode sits 50 mV above VDD/2, the top of its range, where the
+* bootstrapped gates reach highest for the stress check.
+Vsigp sigp 0 pwl(0 {vdd/2+0.05}
++ 15.700u {vdd/2+0.05}       15.701u {vdd/2+0.05-0.3500}
++ 16.700u {vdd/2+0.05-0.3500} 16.701u {vdd/2+0.05-0.2625}
++ 17.700u {vdd/2+0.05-0.2625} 17.701u {vdd/2+0.05-0.1750}
++ 18.700u {vdd/2+0.05-0.1750} 18.701u {vdd/2+0.05-0.0875}
++ 19.700u {vdd/2+0.05-0.0875} 19.701u {vdd/2+0.05}
++ 20.700u {vdd/2+0.05}       20.701u {vdd/2+0.05+0.0875}
++ 21.700u {vdd/2+0.05+0.0875} 21.701u {vdd/2+0.05+0.1750}
++ 22.700u {vdd/2+0.05+0.1750} 22.701u {vdd/2+0.05+0.2625}
++ 23.700u {vdd/2+0.05+0.2625} 23.701u {vdd/2+0.05+0.3500})
+Vsign sign 0 pwl(0 {vdd/2+0.05}
++ 15.700u {vdd/2+0.05}       15.701u {vdd/2+0.05+0.3500}
++ 16.700u {vdd/2+0.05+0.3500} 16.701u {vdd/2+0.05+0.2625}
++ 17.700u {vdd/2+0.05+0.2625} 17.701u {vdd/2+0.05+0.1750}
++ 18.700u {vdd/2+0.05+0.1750} 18.701u {vdd/2+0.05+0.0875}
++ 19.700u {vdd/2+0.05+0.0875} 19.701u {vdd/2+0.05}
++ 20.700u {vdd/2+0.05}       20.701u {vdd/2+0.05-0.0875}
++ 21.700u {vdd/2+0.05-0.0875} 21.701u {vdd/2+0.05-0.1750}
++ 22.700u {vdd/2+0.05-0.1750} 22.701u {vdd/2+0.05-0.2625}
++ 23.700u {vdd/2+0.05-0.2625} 23.701u {vdd/2+0.05-0.3500})
 Rsp sigp inp 500
 Rsn sign inn 500
 
@@ -40,8 +42,10 @@ Vhalf half 0 {vdd}
 .options reltol=1e-4
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(xdut.xcm.vcmo)
+* Every node is kept for the stress check in the post script
+save all
 tran 5n 25u 15u
+write stress.raw
 
 let sampled = v(inp) - v(inn)
 let held = v(outp) - v(outn)

@@ -26,22 +26,22 @@ Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
 
 * DC PATHS FOR THE CAPACITOR-ONLY NODES
-* Bench only: each floating capacitor is held at its voltage from the settling
-* run through 100 Mohm, which closes the DC loops that the capacitor closes in a
-* transient. Off switches leak about 1 pA into these nodes, so 1 Tohm would leave
-* volts of error.
+* Bench only: after the settling run, each floating capacitor is held at its voltage
+* from that run through 100 Mohm, which closes the DC loops that the capacitor closes
+* in a transient. Off switches leak about 1 pA into these nodes, so 1 Tohm would leave
+* volts of error. The paths are open (1e15) during the settling run itself.
 Vdc_csp xdut.botp dc_csp 0
-Rdc_csp dc_csp xdut.sump 1e8 noisy=0
+Rdc_csp dc_csp xdut.sump 1e15 noisy=0
 Vdc_csn xdut.botn dc_csn 0
-Rdc_csn dc_csn xdut.sumn 1e8 noisy=0
+Rdc_csn dc_csn xdut.sumn 1e15 noisy=0
 Vdc_ccp outp dc_ccp 0
-Rdc_ccp dc_ccp xdut.cmfb 1e8 noisy=0
+Rdc_ccp dc_ccp xdut.cmfb 1e15 noisy=0
 Vdc_ccn outn dc_ccn 0
-Rdc_ccn dc_ccn xdut.cmfb 1e8 noisy=0
+Rdc_ccn dc_ccn xdut.cmfb 1e15 noisy=0
 Vdc_cbp xdut.xcore.xswp.boot dc_cbp 0
-Rdc_cbp dc_cbp xdut.xcore.xswp.bottom 1e8 noisy=0
+Rdc_cbp dc_cbp xdut.xcore.xswp.bottom 1e15 noisy=0
 Vdc_cbn xdut.xcore.xswn.boot dc_cbn 0
-Rdc_cbn dc_cbn xdut.xcore.xswn.bottom 1e8 noisy=0
+Rdc_cbn dc_cbn xdut.xcore.xswn.bottom 1e15 noisy=0
 
 * SAMPLED CHARGE
 * After S2 opens, the charge on each summing node is what reaches the output in hold:
@@ -76,6 +76,13 @@ meas tran hold_cbn find v_cbn at=19.765u
 meas tran track_cbn find v_cbn at=20.265u
 meas tran supply find v(vdd) at=20u
 save all
+
+alter rdc_csp = 1e8
+alter rdc_csn = 1e8
+alter rdc_ccp = 1e8
+alter rdc_ccn = 1e8
+alter rdc_cbp = 1e8
+alter rdc_cbn = 1e8
 
 * Values that outlive their plot are kept in the const plot.
 setplot const

@@ -92,7 +92,9 @@ proc ::noise_budget::split_plot {values} {
         }
 
         set block [block_of $device]
-        dict incr blocks $block 0
+        if {![dict exists $blocks $block]} {
+            dict set blocks $block 0.0
+        }
         dict set blocks $block [expr {[dict get $blocks $block] + $power}]
         set device_sum [expr {$device_sum + $power}]
     }
@@ -105,18 +107,30 @@ proc ::noise_budget::split_plot {values} {
 
 # Combines the hold and track plots; beta, cs and temp_c give the expected sampled
 # noise 2kT/(beta Cs). Results in uV and percent of the total power.
+#
+# The sampled noise is 2kT/(beta Cs) whatever the resistances, but .noise can read
+# less where the device models give a triode channel less than 4kT gds. The larger of
+# the two is taken, and a shortfall is spread over the track contributions in
+# proportion, so that the shares still add up.
 proc ::noise_budget::budget {hold track beta cs temp_c} {
     variable boltzmann
 
     set hold [split_plot $hold]
     set track [split_plot $track]
-    set total [expr {[dict get $hold total] + [dict get $track total]}]
+
+    set expected [expr {2.0 * $boltzmann * ($temp_c + 273.15) / ($beta * $cs)}]
+    set track_read [dict get $track total]
+    set track_power [expr {max($track_read, $expected)}]
+    set scale [expr {$track_power / $track_read}]
+    set total [expr {[dict get $hold total] + $track_power}]
 
     set share [dict create]
-    foreach part [list $hold $track] {
+    foreach part [list $hold $track] weight [list 1.0 $scale] {
         dict for {block power} [dict get $part blocks] {
-            dict incr share $block 0
-            dict set share $block [expr {[dict get $share $block] + 100.0 * $power / $total}]
+            if {![dict exists $share $block]} {
+                dict set share $block 0.0
+            }
+            dict set share $block [expr {[dict get $share $block] + 100.0 * $weight * $power / $total}]
         }
     }
     foreach block {ota input_switch flip_switch reference trim source bench} {
@@ -125,16 +139,17 @@ proc ::noise_budget::budget {hold track beta cs temp_c} {
         }
     }
 
-    set expected [expr {2.0 * $boltzmann * ($temp_c + 273.15) / ($beta * $cs)}]
+    set flicker [expr {[dict get $hold flicker] + $scale * [dict get $track flicker]}]
     return [dict create \
         noise_uv [expr {sqrt($total) * 1e6}] \
         hold_uv [expr {sqrt([dict get $hold total]) * 1e6}] \
-        track_uv [expr {sqrt([dict get $track total]) * 1e6}] \
+        track_uv [expr {sqrt($track_read) * 1e6}] \
+        sampled_uv [expr {sqrt($track_power) * 1e6}] \
         ktc_expected_uv [expr {sqrt($expected) * 1e6}] \
-        ktc_ratio [expr {sqrt([dict get $track total] / $expected)}] \
+        ktc_ratio [expr {sqrt($track_read / $expected)}] \
         switch_share_pct [expr {[dict get $share input_switch] + [dict get $share flip_switch]}] \
         ota_share_pct [dict get $share ota] \
         source_share_pct [dict get $share source] \
         reference_share_pct [dict get $share reference] \
-        flicker_share_pct [expr {100.0 * ([dict get $hold flicker] + [dict get $track flicker]) / $total}]]
+        flicker_share_pct [expr {100.0 * $flicker / $total}]]
 }

@@ -43,22 +43,22 @@ Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
 
 * DC PATHS FOR THE CAPACITOR-ONLY NODES
-* Bench only: each floating capacitor is held at its voltage from the settling
-* run through 100 Mohm, which closes the DC loops that the capacitor closes in a
-* transient. Off switches leak about 1 pA into these nodes, so 1 Tohm would leave
-* volts of error.
+* Bench only: after the settling run, each floating capacitor is held at its voltage
+* from that run through 100 Mohm, which closes the DC loops that the capacitor closes
+* in a transient. Off switches leak about 1 pA into these nodes, so 1 Tohm would leave
+* volts of error. The paths are open (1e15) during the settling run itself.
 Vdc_csp botp dc_csp 0
-Rdc_csp dc_csp sump 1e8 noisy=0
+Rdc_csp dc_csp sump 1e15 noisy=0
 Vdc_csn botn dc_csn 0
-Rdc_csn dc_csn sumn 1e8 noisy=0
+Rdc_csn dc_csn sumn 1e15 noisy=0
 Vdc_ccp outp dc_ccp 0
-Rdc_ccp dc_ccp cmfb 1e8 noisy=0
+Rdc_ccp dc_ccp cmfb 1e15 noisy=0
 Vdc_ccn outn dc_ccn 0
-Rdc_ccn dc_ccn cmfb 1e8 noisy=0
+Rdc_ccn dc_ccn cmfb 1e15 noisy=0
 Vdc_cbp xcore.xswp.boot dc_cbp 0
-Rdc_cbp dc_cbp xcore.xswp.bottom 1e8 noisy=0
+Rdc_cbp dc_cbp xcore.xswp.bottom 1e15 noisy=0
 Vdc_cbn xcore.xswn.boot dc_cbn 0
-Rdc_cbn dc_cbn xcore.xswn.bottom 1e8 noisy=0
+Rdc_cbn dc_cbn xcore.xswn.bottom 1e15 noisy=0
 
 .control
 set num_threads=1
@@ -86,6 +86,13 @@ meas tran hold_cbn find v_cbn at=19.765u
 meas tran track_cbn find v_cbn at=20.265u
 meas tran supply find v(vdd) at=20u
 save all
+
+alter rdc_csp = 1e8
+alter rdc_csn = 1e8
+alter rdc_ccp = 1e8
+alter rdc_ccn = 1e8
+alter rdc_cbp = 1e8
+alter rdc_cbn = 1e8
 
 * Values that outlive their plot are kept in the const plot.
 setplot const

@@ -25,6 +25,7 @@ Vtrim1 trim1 0 pwl(0 0 1u {vdd})
 Vtrim0 trim0 0 pwl(0 0 1u {vdd})
 Vhalf half 0 pwl(0 0 1u {vdd})
 
+.options reltol=1e-4
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xcm.vcmo)

@@ -108,47 +108,28 @@ proc ::stress::devices {subckts path subckt nodes} {
     return $found
 }
 
-# Reads wrdata output written with wr_singlescale and wr_vecnames: a header of names,
-# then rows of numbers. Returns name -> list of values.
-proc ::stress::read_table {path} {
+# Nodes and subcircuit of one top-level instance line of a deck fragment
+proc ::stress::top_instance {path name} {
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
+    set text [string tolower [read $channel]]
     close $channel
-    if {[llength $lines] < 2} {
-        error "$path holds no samples"
-    }
-    set names [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
-    set columns [dict create]
-    foreach name $names {
-        regsub {^v\((.*)\)$} $name {\1} name
-        dict set columns $name {}
-    }
-    set keys [dict keys $columns]
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $keys]} {
-            error "$path line $row has [llength $values] values, the header [llength $keys] names"
-        }
-        foreach key $keys value $values {
-            if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
-                error "$path line $row: $value is not a number"
-            }
-            dict lappend columns $key $value
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq [string tolower $name]} {
+            return [instance $words]
         }
     }
-    return $columns
+    error "$path has no instance $name"
 }
 
-# Worst |V| across any two terminals: returns {volts device pair}
-proc ::stress::worst {devices columns} {
-    set worst [list -1.0 "" ""]
+# Worst |V| across any two terminals of each device: a list of
+# {device pair volts highest_terminal_volts}, one entry a device, worst first
+proc ::stress::per_device {devices columns} {
     set terminals {d g s b}
+    set result {}
     foreach device $devices {
-        set nets [lrange $device 1 4]
         set waves {}
-        foreach net $nets {
+        foreach net [lrange $device 1 4] {
             if {$net eq "0"} {
                 lappend waves {}
             } elseif {[dict exists $columns $net]} {
@@ -157,31 +138,97 @@ proc ::stress::worst {devices columns} {
                 error "[lindex $device 0]: net $net was not saved"
             }
         }
+        set length 0
+        foreach wave $waves {
+            set length [expr {max($length, [llength $wave])}]
+        }
+        if {$length == 0} {
+            continue
+        }
+        set zero [lrepeat $length 0.0]
+        set waves [lmap wave $waves {expr {$wave eq "" ? $zero : $wave}}]
+
+        set worst -1.0
+        set worst_pair ""
+        set highest -1e9
+        foreach wave $waves {
+            foreach value $wave {
+                if {$value > $highest} {
+                    set highest $value
+                }
+            }
+        }
         for {set i 0} {$i < 4} {incr i} {
             for {set j [expr {$i + 1}]} {$j < 4} {incr j} {
-                set a [lindex $waves $i]
-                set b [lindex $waves $j]
-                if {$a eq "" && $b eq ""} {
-                    continue
-                }
-                if {$a eq ""} {
-                    set a [lrepeat [llength $b] 0.0]
-                }
-                if {$b eq ""} {
-                    set b [lrepeat [llength $a] 0.0]
-                }
-                foreach va $a vb $b {
-                    set v [expr {abs($va - $vb)}]
-                    if {$v > [lindex $worst 0]} {
-                        set worst [list $v [lindex $device 0] \
-                            "[lindex $terminals $i][lindex $terminals $j]"]
+                foreach a [lindex $waves $i] b [lindex $waves $j] {
+                    set v [expr {abs($a - $b)}]
+                    if {$v > $worst} {
+                        set worst $v
+                        set worst_pair [lindex $terminals $i][lindex $terminals $j]
                     }
                 }
             }
         }
+        lappend result [list [lindex $device 0] $worst_pair $worst $highest]
     }
-    if {[lindex $worst 0] < 0} {
+    if {[llength $result] == 0} {
         error "no device to check"
     }
-    return $worst
+    return [lsort -real -decreasing -index 2 $result]
+}
+
+# Reads an ngspice binary raw file of one real plot. Returns name -> list of values,
+# with node names as written (v(...) removed) and the scale under "time".
+proc ::stress::read_raw {path {wanted {}}} {
+    set channel [open $path rb]
+    set header ""
+    while {[gets $channel line] >= 0} {
+        if {$line eq "Binary:"} {
+            break
+        }
+        append header $line \n
+    }
+    if {![regexp -line {^No\. Variables:\s*(\d+)} $header -> count] ||
+        ![regexp -line {^No\. Points:\s*(\d+)} $header -> points]} {
+        close $channel
+        error "$path has no binary raw header"
+    }
+    if {![regexp -line {^Flags:\s*real} $header]} {
+        close $channel
+        error "$path is not a real plot"
+    }
+    set names {}
+    set listing [lindex [regexp -inline {Variables:\n(.*)$} $header] 1]
+    foreach line [split [string trim $listing] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 3} {
+            break
+        }
+        set name [string tolower [lindex $words 1]]
+        regsub {^v\((.*)\)$} $name {\1} name
+        lappend names $name
+    }
+    if {[llength $names] != $count} {
+        close $channel
+        error "$path lists [llength $names] variables, its header says $count"
+    }
+    set data [read $channel]
+    close $channel
+    if {[string length $data] != 8 * $count * $points} {
+        error "$path holds [string length $data] bytes, expected [expr {8 * $count * $points}]"
+    }
+    binary scan $data q* values
+
+    set columns [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i > 0 && [llength $wanted] > 0 && [lindex $names $i] ni $wanted} {
+            continue
+        }
+        set column {}
+        for {set k $i} {$k < $count * $points} {incr k $count} {
+            lappend column [lindex $values $k]
+        }
+        dict set columns [lindex $names $i] $column
+    }
+    return $columns
 }

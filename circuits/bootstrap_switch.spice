@@ -35,6 +35,10 @@ XMf1p boost discharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=
 * The reset is asserted as soon as the clock falls and released only after
 * the boost enable has settled, so the plate stays held while the main gate
 * charges from the bootstrap capacitor.
+* The reset is pulled up by nfet followers, so its high level sits about a
+* threshold below VDD. The plate dips up to 50 mV below vss during the turn-on
+* charge sharing, and a full-VDD reset would then put more than 1.98 V across
+* the reset device.
 XMr1n ready1 boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMr1p ready1 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
 XMr2n ready2 ready1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
@@ -45,8 +49,8 @@ XMr4n ready ready3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMr4p ready ready3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
 XMb1n reset ready reset_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, drives the 10 um reset device
 XMb2n reset_stack ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, drives the 10 um reset device
-XMb1p reset ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, bottom plate falls slowly enough for the gate to follow
-XMb2p reset ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the reset on against clock kicks
+XMb3n vdd ckn reset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, bottom plate falls slowly enough for the gate to follow
+XMb4n vdd ready3 reset vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the reset on against clock kicks
 
 * BOOTSTRAP CAPACITOR
 XCb boot bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.49 pF, Vgs 0.88 to 0.93 VDD with the gate load
@@ -56,7 +60,7 @@ XMbottom bottom reset vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 
 * GATE DRIVE
 XMpass gate pass_gate boot boot sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate follows the top plate at the turn-off edge
 XMpassdown pass_gate boost bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt so that pass_gate reaches the input level at 1.98 V
-XMpassup pass_gate boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMpassup pass_gate boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds pass_gate at VDD against the boost edge
 XMinput bottom gate in body sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak against the reset device, plate settles within 3 ns of turn-on
 
 * GATE DISCHARGE

@@ -28,17 +28,17 @@ XCcp cmfb outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF at tt, top plat
 XCcn cmfb outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF at tt, top plate on the floating node
 
 * REFRESH CAPACITORS
-XCrp crp_cmfb crp_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 0.1 pF at tt, removes a third of the error each cycle
-XCrn crn_cmfb crn_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 0.1 pF at tt, removes a third of the error each cycle
+XCrp crp_cmfb crp_out sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95 $ 0.4 pF at tt, leaves a third of the error each cycle
+XCrn crn_cmfb crn_out sky130_fd_pr__cap_mim_m3_1 w=13.95 l=13.95 $ 0.4 pF at tt, leaves a third of the error each cycle
 
 * PRECHARGE IN HOLD
 XMhbpN crp_cmfb hld_buf vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, same as the refresh switch so their charges cancel
 XMhbpP crp_cmfb hld_bar vbn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMhbnN crn_cmfb hld_buf vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, same as the refresh switch so their charges cancel
 XMhbnP crn_cmfb hld_bar vbn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMhapN crp_out hld_late vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 0.1 pF settles in a few ns
+XMhapN crp_out hld_late vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 0.4 pF settles in about 10 ns
 XMhapP crp_out hld_late_bar vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMhanN crn_out hld_late vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 0.1 pF settles in a few ns
+XMhanN crn_out hld_late vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 0.4 pF settles in about 10 ns
 XMhanP crn_out hld_late_bar vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * REFRESH IN TRACK
@@ -59,21 +59,35 @@ XMtanP crn_out trk_late_bar outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 a
 XMdummyN cmfb trk_bar cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of one refresh switch
 XMdummyP cmfb trk_buf cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of one refresh switch
 
-* REFERENCE LADDER
-XR1 vdd ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kohm unit, 4.4 uA at ff_hot
-XR2 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
-XR3 ladder2 ladder3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
-XR4 ladder3 vcmi vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
-XR5 vcmi vcmo vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
-XR6 vcmo ladder6 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
-XR7 ladder6 ladder7 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
-XR8 ladder7 ladder8 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
-XR9 ladder8 ladder9 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
-XR10 ladder9 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ unit
+* REFERENCE LADDERS
+* vcmo has its own string because vcmi recovers slowly from the common-mode
+* charge of the summing nodes, and on a shared string vcmo followed it and held
+* the output common mode off for many cycles after start-up. The vcmo string
+* takes the larger current because every hold dumps the refresh capacitors'
+* error charge into vcmo.
+XRo1 vdd vcmo_tap1 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ 114 kohm unit, both strings 4.7 uA at ff_hot
+XRo2 vcmo_tap1 vcmo_tap2 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
+XRo3 vcmo_tap2 vcmo_tap3 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
+XRo4 vcmo_tap3 vcmo vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
+XRo5 vcmo vcmo_tap5 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
+XRo6 vcmo_tap5 vcmo_tap6 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
+XRo7 vcmo_tap6 vcmo_tap7 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
+XRo8 vcmo_tap7 vss vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
+
+XRi1 vdd vcmi_tap1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 102 kohm unit
+XRi2 vcmi_tap1 vcmi_tap2 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi3 vcmi_tap2 vcmi_tap3 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi4 vcmi_tap3 vcmi vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi5 vcmi vcmi_tap5 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi6 vcmi_tap5 vcmi_tap6 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi7 vcmi_tap6 vcmi_tap7 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi8 vcmi_tap7 vcmi_tap8 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi9 vcmi_tap8 vcmi_tap9 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi10 vcmi_tap9 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
 
 * REFERENCE DECOUPLING
 XCvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, opposite 0.66 V kicks on both summing nodes move it by 70 mV at most
-XCvcmo vcmo vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, 20 times the refresh capacitor
+XCvcmo vcmo vss sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17 $ 1 pF, small so that the string restores it within one hold
 
 * WIRE LOADS
 Cwoutp outp vss 20f
@@ -89,13 +103,20 @@ Cwcrp_cmfb crp_cmfb vss 5f
 Cwcrn_cmfb crn_cmfb vss 5f
 Cwcrp_out crp_out vss 5f
 Cwcrn_out crn_out vss 5f
-Cwladder1 ladder1 vss 5f
-Cwladder2 ladder2 vss 5f
-Cwladder3 ladder3 vss 5f
-Cwladder6 ladder6 vss 5f
-Cwladder7 ladder7 vss 5f
-Cwladder8 ladder8 vss 5f
-Cwladder9 ladder9 vss 5f
+Cwvcmo_tap1 vcmo_tap1 vss 5f
+Cwvcmo_tap2 vcmo_tap2 vss 5f
+Cwvcmo_tap3 vcmo_tap3 vss 5f
+Cwvcmo_tap5 vcmo_tap5 vss 5f
+Cwvcmo_tap6 vcmo_tap6 vss 5f
+Cwvcmo_tap7 vcmo_tap7 vss 5f
+Cwvcmi_tap1 vcmi_tap1 vss 5f
+Cwvcmi_tap2 vcmi_tap2 vss 5f
+Cwvcmi_tap3 vcmi_tap3 vss 5f
+Cwvcmi_tap5 vcmi_tap5 vss 5f
+Cwvcmi_tap6 vcmi_tap6 vss 5f
+Cwvcmi_tap7 vcmi_tap7 vss 5f
+Cwvcmi_tap8 vcmi_tap8 vss 5f
+Cwvcmi_tap9 vcmi_tap9 vss 5f
 Cwtrk_bar trk_bar vss 5f
 Cwtrk_buf trk_buf vss 5f
 Cwtrk_late_bar trk_late_bar vss 5f
@@ -108,7 +129,7 @@ Cwhld_late hld_late vss 5f
 * MIM BOTTOM PLATES
 Cwccp_bottom outp vss 5f
 Cwccn_bottom outn vss 5f
-Cwcrp_bottom crp_out vss 3f
-Cwcrn_bottom crn_out vss 3f
+Cwcrp_bottom crp_out vss 10f
+Cwcrn_bottom crn_out vss 10f
 
 .ends

@@ -60,7 +60,12 @@ XMUNIT2D cell2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0
 XMUNIT1A cell1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, sets the LSB at tt
 XMUNIT1B cell1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, sets the LSB at tt
 XMUNIT0A cell0 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, sets the LSB at tt
-XMUNITH cellh vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, half an LSB differential
+* Each half cell is two units in series. One is steered like the bits and one
+* always feeds foldn, so the common-mode current stays at 16 units per side.
+XMUNITHA cellha vbn halfa vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, half cell top
+XMUNITHB halfa vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, half cell bottom
+XMUNITFA cellfix vbn halffix vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, fixed half cell top
+XMUNITFB halffix vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, fixed half cell bottom
 
 * STEERING SWITCHES
 XMSTEERN4 foldn bit4 cell4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 nf=16 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ same density as the unit switch
@@ -73,9 +78,9 @@ XMSTEERN1 foldn bit1 cell1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=2 ad=0.24
 XMSTEERP1 foldp bit1b cell1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same density as the unit switch
 XMSTEERN0 foldn bit0 cell0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 XMSTEERP0 foldp bit0b cell0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
-* The half cell goes to vdd when off, so its step is one unit and not two.
-XMSTEERNH foldn bith cellh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
-XMDUMPH vdd bithb cellh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
+XMSTEERNH foldn bith cellha vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
+XMSTEERPH foldp bithb cellha vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
+XMSTEERF foldn vdd cellfix vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, same drop as a steering switch
 
 * WIRE LOADS
 Cwfoldp foldp vss 20f
@@ -104,5 +109,8 @@ Cwbit0b bit0b vss 5f
 Cwcell0 cell0 vss 5f
 Cwbith bith vss 5f
 Cwbithb bithb vss 5f
-Cwcellh cellh vss 5f
+Cwcellha cellha vss 5f
+Cwhalfa halfa vss 5f
+Cwcellfix cellfix vss 5f
+Cwhalffix halffix vss 5f
 .ends

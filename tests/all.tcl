@@ -22,5 +22,5 @@ foreach path [lsort [glob -directory $here *.test]] {
 }
 
 incr failed $broken
-puts "tcl tests: $passed passed, $failed failed"
+puts "tcltest: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -44,8 +44,21 @@ test budget-ktc-half {half the sampled power reads as a ratio of 0.707} -body {
     dict set halved onoise_total_rsp 0
     dict set halved onoise_total.m.xdut.xcore.xswp.xmmain.msky130_fd_pr__nfet_01v8_lvt [expr {$ktc / sqrt(2)}]
     set result [noise_budget::budget $hold $halved 0.9 3e-12 85]
-    near [dict get $result ktc_ratio] [expr {1 / sqrt(2)}] 1e-9
-} -result 1
+    list [near [dict get $result ktc_ratio] [expr {1 / sqrt(2)}] 1e-9] \
+        [near [dict get $result sampled_uv] [expr {$ktc * 1e6}] 1e-9] \
+        [near [dict get $result noise_uv] [expr {sqrt(5e-5 ** 2 + $ktc ** 2) * 1e6}] 1e-9] \
+        [near [dict get $result switch_share_pct] [expr {100 * (16e-10 + $ktc ** 2) / (25e-10 + $ktc ** 2)}] 1e-9]
+} -result {1 1 1 1}
+
+test budget-ktc-above {a sampled noise above kT/C is taken as read} -body {
+    set doubled $track
+    foreach key [dict keys $doubled onoise_total*] {
+        dict set doubled $key [expr {[dict get $doubled $key] * sqrt(2)}]
+    }
+    set result [noise_budget::budget $hold $doubled 0.9 3e-12 85]
+    list [near [dict get $result ktc_ratio] [expr {sqrt(2)}] 1e-9] \
+        [near [dict get $result sampled_uv] [expr {$ktc * sqrt(2) * 1e6}] 1e-9]
+} -result {1 1}
 
 test budget-shares {shares of the total power by block} -body {
     set result [noise_budget::budget $hold $track 0.9 3e-12 85]
@@ -63,6 +76,15 @@ test budget-blocks {paths map to their blocks} -body {
         [noise_budget::block_of rsn] \
         [noise_budget::block_of rtrk]
 } -result {ota reference source bench}
+
+test budget-same-block {two devices of one block add in power} -body {
+    set pair [dict create \
+        onoise_total 5.0e-05 \
+        onoise_total.m.xdut.xamp.xmfp.msky130_fd_pr__pfet_01v8 3.0e-05 \
+        onoise_total.m.xdut.xamp.xminp.msky130_fd_pr__nfet_01v8_lvt 4.0e-05]
+    set result [noise_budget::split_plot $pair]
+    near [dict get $result blocks ota] 25e-10 1e-9
+} -result 1
 
 # GARBLED INPUTS
 test garbled-no-total {a plot without its total} -body {

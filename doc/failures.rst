@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and the fix. Figures name the run that showed them.
+
+Common-mode loop too slow to start
+----------------------------------
+With Cc = 0.2 pF and Cr = 0.1 pF per side, the switched-capacitor CMFB removes only a
+third of the common-mode error each cycle. From the operating point at t = 0, where the
+outputs start near ground, the ``function`` transient at tt was still 5 mV off ``vcmo``
+after 16 cycles, and from a cold supply ramp the ``startup`` bench read 36 mV at 10 us
+against the 20 mV row. The ``sfdr`` bench refused to start its record.
+
+Fix: Cr is 0.4 pF, so two thirds of the error goes each cycle. Cr only loads the
+outputs in track, when S4 shorts them. ``vcmo`` was moved to its own resistor string and
+its decoupling cut to 1 pF, because the summing nodes kick ``vcmi`` each cycle and a
+shared string passed five sixths of that kick to ``vcmo``. A cold start at tt now ends
+0.25 mV off at 10 us (block run outside CI).
+
+Bench DC paths too weak
+-----------------------
+The plan held each floating node at its mid-hold voltage through 1 Tohm. The off
+switches at the CMFB node leak about 1 pA, so the path dropped about 0.9 V and the
+operating point of the ``stability`` bench put the outputs 0.84 V below ``vcmo``. Holding
+node voltages to ground also left the common-mode loop open at DC.
+
+Fix: each floating capacitor (Cs, Cc and the bootstrap capacitor) is held at its own
+voltage from the settling run through 100 Mohm, which closes the loops that the
+capacitors close in a transient. The paths are open during the settling run itself,
+since 100 Mohm across Cc moved the common mode by about 6 mV/us.
+
+Settling run started from the wrong state
+-----------------------------------------
+ngspice uses a source's ``dc`` value, not its value at t = 0, for the operating point
+that starts a transient. The ``hld`` source of the ``noise`` and ``stability`` benches
+carried ``dc`` at VDD for the hold analysis, so the settling run started in hold and was
+still 33 mV off ``vcmo`` at 20 us. The ``dc`` values now equal the t = 0 values and are
+changed by ``alter`` after the transient.
+
+Transient step capped at the print step
+---------------------------------------
+ngspice caps its internal step at the smaller of the print step and a fiftieth of the
+span. A print step of 0.1 ns made the 25 us ``function`` run take 292 s of CPU at tt.
+With a 5 ns print step the truncation-error control still refines every clock edge, the
+held error moved from 0.1473 to 0.1428 mV, and the run took 27 s.
+
+Sampled noise below kT/C in .noise
+----------------------------------
+With the source resistors noisy, the track ``.noise`` run should give 2kT/(beta Cs) at
+the sampling capacitors. At tt and 85 C it gave 51.5 uV against 58.7 uV (a ratio of
+0.88). The bench now takes the larger of the two for the sampled part and fails if the
+ratio leaves 0.85 to 1.15, which is what a silenced source resistor (about 0.7) would
+show.
