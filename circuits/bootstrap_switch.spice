@@ -69,6 +69,15 @@ XMinput bottom gate in body sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=
 XMcascode gate vdd cascode cascode sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds its source near VDD - Vt while the gate is high
 XMdischarge cascode discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; main gate below vin + 0.3 V within 2.1 ns at ss_cold
 
+* HOLD BIAS
+* With the gate at vss and the top plate at VDD, the charge, pass and cascode
+* devices sit at exactly VDD, so at 1.98 V every kick below vss (discharge
+* release, pass_gate edges, S3 closing on the bottom plate) breaks the limit.
+* A weak pull-up on the cascode source holds the gate about 20 mV above vss
+* through the discharge device for the whole hold phase. It is switched off
+* two stages after boost rises and costs about 9 uA in hold at ff_hot.
+XMhold cascode ready2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate 19 mV above vss in hold, 13 mV at the worst kick at ff_hot
+
 * MAIN SWITCH
 * The main device, the input device and the body switch share one p-well in
 * the deep n-well. The body follows the input while on and is pulled to vss

@@ -79,8 +79,8 @@ XMSN4 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=
 XMSN5 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT LOAD
-XCLP outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF noise band limit
-XCLN outn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF noise band limit
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF noise band limit, holds 130 uV at ff_hot
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF noise band limit, holds 130 uV at ff_hot
 
 * REFERENCE AND NMOS CASCODE BIAS
 * The bias current enters at the cascode gate, and the drop across XRN puts
@@ -113,6 +113,17 @@ XMDB cellrep vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.1
 XMPRCT vbpt vcp prmidt vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ output cascode Vgs at one DAC unit
 XMPRT prmidt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one folding source finger
 
+* START-UP
+* Only one DAC unit discharges the folding source gates, which would hold vbpt
+* near vdd for about 10 us after power-up. While prmidt is low, kick is high and
+* two reference fingers pull vbpt down. In operation prmidt is within 0.25 V of
+* vdd, so XMSENSE is off and the circuit draws no current.
+XMSENSE kick prmidt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off at the running Vsg of 0.25 V
+XMSENSELOAD kick vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one reference finger, releases XMKICK in under 10 ns to limit the vbpt overshoot
+XMKICK vbpt kick kickmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt for low leakage
+XMKICKSRC kickmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 fingers, 5 uA settles vbpt within 0.3 us
+XMKICKSRC1 kickmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * PMOS CASCODE BIAS
 * The folding source Vds is set by the drop across XRQ. The diode XMQ
 * matches the cascode Vgs, so the setting holds across the Vt corners.
@@ -143,4 +154,6 @@ Cwprmidt prmidt vss 5f
 Cwtailrep tailrep vss 5f
 Cwcellrep cellrep vss 5f
 Cwcascref cascref vss 5f
+Cwkick kick vss 5f
+Cwkickmid kickmid vss 5f
 .ends

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. Each finding below was worked as a concrete case, then
-fixed in the plan. A second reading of the plan later added R12 to R14. The last
-column names the test or run that covers each finding, or says that it is still
-planned.
+fixed in the plan. A second reading of the plan added R12 to R14, which were worked
+by hand. R12 was then run on the circuit: with the source resistors silent, the track
+``.noise`` result at tt and 85 C fell from 51.5 to 47.4 uV, 0.81 of 2kT/(beta Cs), a
+smaller loss than the review's case because S2 (3.2 kohm) dominates the track
+resistance here. The last column names the test
+or run that covers each finding, or says that it is still planned.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +110,15 @@ planned.
        fails unless the sampled noise is within 15% of 2kT/(beta Cs).
      - ``noise`` bench check; tests in ``tests/noise.test``.
    * - R13
-     - A trim unit current set from a supply ladder tap scales with VDD. Trimmed at
-       1.98 V, an 8 mV offset would keep about 1.5 mV when the rail sags to 1.62 V.
+     - The R6 fix suggested a gm1 replica driven from a supply ladder tap. Its
+       correction then scales with VDD while the mismatch offset does not: an 8 mV
+       offset trimmed at 1.98 V keeps about 1.5 mV when the rail sags to 1.62 V,
+       because the search runs only at power-up.
      - medium
-     - The unit current must come from a supply-independent voltage across a gm1
-       replica, and a check must trim at 1.98 V and measure at 1.62 V.
+     - The replica must be driven from a supply-independent voltage difference. A
+       check must trim at 1.98 V and measure the offset at 1.62 V with the code
+       kept. The first-cut DAC takes its unit current from ``ibias`` and does not
+       use a ladder tap.
      - Planned with the gm1-tracking DAC; listed in ``signoff/pending``.
    * - R14
      - With one comparator decision per bit, noise of about 100 uV makes the last

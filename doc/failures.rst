@@ -49,5 +49,43 @@ Sampled noise below kT/C in .noise
 With the source resistors noisy, the track ``.noise`` run should give 2kT/(beta Cs) at
 the sampling capacitors. At tt and 85 C it gave 51.5 uV against 58.7 uV (a ratio of
 0.88). The bench now takes the larger of the two for the sampled part and fails if the
-ratio leaves 0.85 to 1.15, which is what a silenced source resistor (about 0.7) would
-show.
+ratio leaves 0.85 to 1.15. With the source resistors silenced the ratio fell to 0.81,
+so the check catches that slip.
+
+Noise over the limit at ff_hot
+------------------------------
+With a 1 pF band-limiting capacitor per output, the ``noise`` bench read 131.8 uV at
+ff_hot and 85 C against the 130 uV row (hold 116 uV, 73% of it from the OTA). The kit's
+channel noise puts the OTA's noise factor near 5 on the budget's scale, where 2.8 was
+planned. The band limit is now 1.5 pF per output, which gives 124.4 uV at ff_hot. The
+closed loop slows by about 14%, and the ``settle`` bench still reads 0.0017 mV at
+ss_hot.
+
+Static output common-mode error
+-------------------------------
+The SC CMFB passes the OTA's balance error straight to the output common mode, since at
+equilibrium cmfb - vbn equals the output CM error. The trim DAC's common-mode current
+and the tail's Vds differed from the bias reference over the corners, so the error
+was +2 mV at ss_cold and -3.1 mV at ff_hot, and records that wait for the CM to be
+within 1 mV would never start. The mirrors are now single-finger copies (the kit shifts
+Vt by each instance's total width), and the folding sources are set from a leg that
+holds a tail finger under a copy of the input pair and the DAC's common-mode current.
+The error is now under 0.35 mV at every corner.
+
+Folding-source bias started late
+--------------------------------
+The new tail-replica leg was pulled down by one DAC unit (0.13 uA) against 4.6 pF of
+folding-source gates, so after a cold supply ramp the folding sources turned on only at
+9.7 us (tt) and 11.5 us (ss_cold). The ``startup`` bench read 205 mV. A start-up
+circuit now pulls the leg with 5 uA while its drain is low and turns off once it runs.
+The ``startup`` bench reads 0.27 mV at tt.
+
+Bootstrap stress at ff_hot
+--------------------------
+The first cut of the bootstrapped switch put 2.8 V across its gate pull-down cascode at
+turn-off. Sequencing the turn-off (bottom plate pulled down first, gate discharge a few
+gate delays later) removed that, but the bottom-plate reset device still saw 2.022 V,
+because the plate dips 30 mV below vss at turn-on while the reset gate is at VDD. The
+reset is now pulled up by nfet followers, about a threshold below VDD. A gate-only
+device added on the gate node to cancel the discharge kick put 2.16 V across itself in
+the whole circuit at tt and was removed.

@@ -1,0 +1,81 @@
+# pilot-track
+
+pilot-track is a fully differential bootstrapped sample-and-hold for the 12-bit, 1 MS/s
+multiplexed ADC of a wearable biopotential monitor, on SKY130 with 1.8 V devices, a 1.62
+to 1.98 V supply and a -20 to 85 C range. Each input charges a 3 pF MIM sampling
+capacitor through a constant-Vgs bootstrapped switch. In hold the capacitors are flipped
+around a folded-cascode OTA, so the held output equals the sampled input with no
+capacitor ratio in the gain. A switched-capacitor CMFB sets the output common mode, and a
+5-bit current DAC in the OTA's folding nodes trims the offset, set once at power-up by a
+small successive-approximation search in SystemVerilog.
+
+```
+ inp ─[500 Ω]─ bootstrap_switch ─ botp ─┤Cs+ 3 pF├─ sump ──► OTA inn     OTA outp ─┬─ 1 pF ─┬─ 2 pF host
+ inn ─[500 Ω]─ bootstrap_switch ─ botn ─┤Cs− 3 pF├─ sumn ──► OTA inp     OTA outn ─┴─ 1 pF ─┴─ 2 pF host
+   S2 (trke): sump, sumn → vcmi     S3 (hld): botp → outp, botn → outn     S4 (trk): outp ↔ outn
+   cmfb (SC, refreshed in trk) → OTA output sinks     trim_dac → foldp, foldn     trim_sar ← cmp
+```
+
+The work is at its first cut: every block is transistors and the whole circuit works at
+every corner, but the sampler core is not drawn yet, and the model, the logic's own
+benches and flow, and the datasheet are still to come. What is not met or not built is
+listed in `signoff/pending`, which CI prints.
+
+## Results
+
+All figures are schematic (transistors with estimated wire and junction loads), from
+`signoff sim signoff/pilot_track.toml BENCH --corner CORNER` on the committed circuits.
+The full corner table of the last CI run is written by `signoff run` to
+`build/signoff/pilot_track/spec/table.md`.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Cell | File | Ports |
+|---|---|---|
+| `sampler_core` | `circuits/sampler_core.spice`, `circuits/bootstrap_switch.spice` | `inp inn botp botn sump sumn trk vdd vss` |
+| `flip_switches` | `circuits/flip_switches.spice` | `botp botn sump sumn outp outn vcmi trk trke hld vdd vss` |
+| `ota` | `circuits/ota.spice` | `inp inn outp outn cmfb foldp foldn vbn ibias vdd vss` |
+| `cmfb` | `circuits/cmfb.spice` | `outp outn cmfb vcmi vbn trk hld vdd vss` |
+| `trim_dac` | `circuits/trim_dac.spice` | `foldp foldn trim4 trim3 trim2 trim1 trim0 half vbn vdd vss` |
+| `sample_hold` | `circuits/sample_hold.spice` | `inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half ibias vdd vss` |
+| `trim_sar` | `logic/trim_sar.sv` | `clk rst_n cmp trim[4:0] half cal_busy done` |
+
+The clocks come from the host: `trk` high from 0 to 530 ns, `trke` from 0 to 525 ns and
+`hld` from 540 to 990 ns of each 1 us cycle. The host samples the outputs and strobes
+its comparator at 989 ns. `ibias` takes 10 uA from the supply.
+
+`trim_sar` runs on the rising edge of `trk`. It waits 16 cycles at code 15 with `half`
+on, then decides each bit from the MSB down by a majority of `VOTES` held samples (15 in
+the product, one in the transistor bench, whose transients are noiseless), keeping a bit
+while the comparator reads at or below its threshold, and ends with `half` on. With 15
+votes the search ends 92 us after reset. An unknown `cmp` reads as 0.
+
+## Use
+
+Two commands cover the work:
+
+- `make main` runs the whole circuit at the typical corner (the `function` bench).
+- `make test` builds the logic from source, runs the Tcl tests and the own checks, then
+  `signoff run` on `signoff/pilot_track.toml`. CI (`.ci/run`) runs exactly this and
+  prints `signoff/pending`.
+
+`make sim BENCH=noise CORNER=ff_hot` runs one bench at one corner while designing.
+
+The project needs these tools, all on this machine: `signoff` (the sign-off command),
+ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys with `read_slang`,
+and Tcl 8.6 with tcllib. `signoff` is the project's sign-off: only a run whose last line
+reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one subcircuit a file |
+| `benches/` | ngspice decks, the `offset` command bench, the spectrum, noise and stress code |
+| `logic/` | `trim_sar.sv` and its d_cosim wrapper |
+| `signoff/` | `pilot_track.toml`, the locked limits, `pending` |
+| `tests/` | Tcl tests, own checks, planted faults |
+| `doc/` | design review, failures, CPU times |
