@@ -82,10 +82,28 @@ The ``startup`` bench reads 0.27 mV at tt.
 
 Bootstrap stress at ff_hot
 --------------------------
-The first cut of the bootstrapped switch put 2.8 V across its gate pull-down cascode at
-turn-off. Sequencing the turn-off (bottom plate pulled down first, gate discharge a few
-gate delays later) removed that, but the bottom-plate reset device still saw 2.022 V,
-because the plate dips 30 mV below vss at turn-on while the reset gate is at VDD. The
-reset is now pulled up by nfet followers, about a threshold below VDD. A gate-only
-device added on the gate node to cancel the discharge kick put 2.16 V across itself in
-the whole circuit at tt and was removed.
+Every terminal pair of every ``sampler_core`` device must stay within 1.98 V. The own
+check reads the ``function`` bench at ff_hot, whose input common mode sits 50 mV high.
+Three attempts are recorded. The figures of the third come from that check; the first
+two were measured on the sampler alone with a 20 ps step, outside CI.
+
+1. The first cut put 2.8 V across the gate pull-down cascode at turn-off. Turn-off is
+   now sequenced: the bottom plate is pulled down first, so the gate falls to about
+   VDD, and the gate discharge is enabled six gate delays later. Worst pair after it:
+   2.022 V on the bottom-plate reset device, because the plate dips 30 mV below vss at
+   turn-on while the reset gate is at VDD.
+2. The reset is pulled up by nfet followers, a threshold below VDD, which brought the
+   reset device to 1.711 V. The boosted path still read 1.9945 V (the pass device),
+   since releasing the discharge kicks the gate about 11 mV below vss. A gate-only
+   device added to cancel that kick put 2.16 V across itself in the whole circuit at
+   tt and was removed.
+3. A weak long pfet holds the cascode node up during hold and turns off two gate
+   delays after the boost enable, so the gate sits 13.5 mV above vss before the kicks.
+   The boosted path now reads 1.9666 V at ff_hot. It costs about 9 uA per switch in
+   hold (the ``power`` bench reads 0.186 mW at tt).
+
+The worst pair is now 2.0157 V, the drain of a delay-line inverter kicked past its
+rail through its gate-drain capacitance. At VDD = 1.98 V any overshoot of a
+rail-connected node exceeds the limit, and slowing the inverters does not shrink the
+kick, which scales with that capacitance, the pull-up resistance and the input slope.
+The check stays unmet and listed in ``signoff/pending``.

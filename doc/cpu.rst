@@ -1,0 +1,47 @@
+CPU time
+========
+
+Each bench was run at tt with ``signoff sim signoff/pilot_track.toml BENCH --corner
+tt`` on this machine, one ngspice thread a run and some benches side by side on separate
+cores, and the user CPU time of the whole command was taken with ``/usr/bin/time``. The
+figures come from the last circuit change that touched each bench's run, to within a
+few seconds. The tolerances are those in the decks:
+reltol 1e-4 for ``function`` and ``startup``, the default for ``power``, ``noise`` and
+``stability``, 1e-5 for ``sfdr``, ``settle`` and ``offset``, and a 5 ns print step
+everywhere, which ngspice also takes as its largest internal step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - CPU at tt
+   * - ``function``
+     - 25 us transient, stress post script
+     - 42 s
+   * - ``sfdr``
+     - 80 us transient
+     - 216 s
+   * - ``settle``
+     - 21.6 us transient
+     - 50 s
+   * - ``power``
+     - 26 us transient
+     - 24 s
+   * - ``startup``
+     - 10 us transient from zero
+     - 19 s
+   * - ``noise``
+     - 20.3 us settling run, two ``.op`` and two ``.noise``
+     - 21 s
+   * - ``stability``
+     - 20.3 us settling run, six ``.ac``
+     - 23 s
+   * - ``offset``
+     - 27 us transient with Icarus, one mismatch sample
+     - about 68 s (20 samples: 22.6 min)
+
+The whole ``make test`` (logic build, Tcl tests, the own check's ff_hot ``function``
+run, and ``signoff run`` with its four corners, 20 offset samples and the planted fault)
+took 10 min of wall time and 68.6 min of CPU on 8 cores. A single run stays under
+4 min, well inside the 15 min bound.

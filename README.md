@@ -28,7 +28,31 @@ All figures are schematic (transistors with estimated wire and junction loads), 
 The full corner table of the last CI run is written by `signoff run` to
 `build/signoff/pilot_track/spec/table.md`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| `function` held error, full-scale staircase | at most 5 mV | 0.164 | 0.151 | 0.220 | 0.199 | met, schematic |
+| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 85.2 | 70.5 | 72.2 | 99.6 | met on the schematic; the extracted core is to come |
+| `noise`, input-referred, at 85 C | at most 130 uV | 116.4 | 109.8 | 109.8 | 124.4 | met, schematic estimate from `.noise` |
+| `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0013 | 0.0007 | 0.0017 | 0.0005 | met on the schematic; the extracted core is to come |
+| `offset` after trim, 20 samples | at most 0.6 mV | 0.383 | | | | met, schematic |
+| `offset_range` before trim, 20 samples | at most 10 mV | 3.05 | | | | met, schematic |
+| `pm_hold` | at least 60 deg | 74.5 | 76.8 | 75.7 | 71.5 | met, schematic |
+| `pm_cm`, worse of hold and track | at least 50 deg | 84.7 | 75.8 | 81.3 | 85.7 | met, schematic |
+| `power` at 1 MS/s | at most 0.55 mW | 0.186 | | | | met, schematic |
+| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.27 | 0.34 | 0.39 | 0.05 | met, schematic |
+| `noise_stretch` | at most 110 uV | 116.4 | 109.8 | 109.8 | 124.4 | missed (stretch) |
+| `sfdr_stretch` at tt | at least 74 dB | 85.2 | | | | met on the schematic (stretch) |
+| `model_sndr`, `model_agree` | | | | | | model not built |
+| logic bench, reset test and flow rows | | | | | | not built |
+
+These come from the `signoff run` of `make test` on the committed tree. The offset rows
+run their mismatch samples at tt only. The noise bench takes the sampled part as the
+larger of its `.noise` result and 2kT/(beta Cs). At tt it gives a hold-phase part of
+100.4 uV (70% from the OTA, 24% from the switches, 0.6% flicker) and a sampled part of
+58.7 uV, with x = 2 Ron gm1 = 0.13 and beta = 0.956. The stability bench reads a
+differential loop gain of 74.9 dB and a GBW of 16.0 MHz at tt. The own stress check at
+ff_hot reads 2.016 V on a bootstrap logic inverter against 1.98 V (1.967 V on the
+boosted path), which is listed as unmet.
 
 ## Blocks
 
