@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification and the plan. Each finding below was worked as a concrete case, then
-fixed in the plan. A second reading of the plan added R12 to R14, which were worked
+The plan was reviewed before any circuit was drawn, with only the specification and
+the plan to hand. Each finding below was worked as a concrete case, then fixed in the
+plan. A second reading of the plan added R12 to R14, which were worked
 by hand. R12 was then run on the circuit: with the source resistors silent, the track
 ``.noise`` result at tt and 85 C fell from 51.5 to 47.4 uV, 0.81 of 2kT/(beta Cs), a
 smaller loss than the review's case because S2 (3.2 kohm) dominates the track

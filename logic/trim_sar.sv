@@ -1,4 +1,5 @@
 // Power-up successive-approximation search of the OTA offset trim code.
+`timescale 1ns/1ps
 module trim_sar #(
   parameter int WAIT_CYCLES = 16,  // CMFB settling before the first decision
   parameter int VOTES = 15         // held samples per bit decision, odd

@@ -54,6 +54,12 @@ differential loop gain of 74.9 dB and a GBW of 16.0 MHz at tt. The own stress ch
 ff_hot reads 2.016 V on a bootstrap logic inverter against 1.98 V (1.967 V on the
 boosted path), which is listed as unmet.
 
+Outside CI, the `power` and `offset` benches were also run at the other corners, the
+offset bench without mismatch. Power is 0.160 mW at ss_cold and ss_hot and 0.218 mW at
+ff_hot. The trim span from code 0 to code 31 is 14.9 mV at ss_cold and 25.1 mV at
+ff_hot, against 19.2 to 19.7 mV over the 20 samples at tt, because the DAC's unit current does not yet
+track gm1.
+
 ## Blocks
 
 | Cell | File | Ports |
@@ -74,7 +80,8 @@ its comparator at 989 ns. `ibias` takes 10 uA from the supply.
 on, then decides each bit from the MSB down by a majority of `VOTES` held samples (15 in
 the product, one in the transistor bench, whose transients are noiseless), keeping a bit
 while the comparator reads at or below its threshold, and ends with `half` on. With 15
-votes the search ends 92 us after reset. An unknown `cmp` reads as 0.
+votes the search ends on the 91st rising edge of `trk` after reset (about 91 us), against
+22 edges with one vote. An unknown `cmp` reads as 0.
 
 ## Use
 
