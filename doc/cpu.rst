@@ -43,5 +43,6 @@ everywhere, which ngspice also takes as its largest internal step.
 
 The whole ``make test`` (logic build, Tcl tests, the own check's ff_hot ``function``
 run, and ``signoff run`` with its four corners, 20 offset samples and the planted fault)
-took 10 min of wall time and 68.6 min of CPU on 8 cores. A single run stays under
+took 10 min of wall time and 68.6 min of CPU on 8 cores in the working tree, and
+617 s of wall time in ``.ci/run`` on a fresh clone with an empty HOME. A single run stays under
 4 min, well inside the 15 min bound.

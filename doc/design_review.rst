@@ -73,8 +73,10 @@ or run that covers each finding, or says that it is still planned.
      - medium
      - Turn-off is sequenced: the capacitor's bottom plate is pulled down first and
        the gate pull-down is enabled a few gate delays later.
-     - Stress check on the ``function`` run (every terminal pair of every
-       ``sampler_core`` device, fail above 1.98 V).
+     - Own stress check on the ``function`` run at ff_hot (every terminal pair of
+       every ``sampler_core`` device, fail above 1.98 V). The boosted path reads
+       1.967 V; a logic inverter's rail overshoot reads 2.016 V and is listed as
+       unmet after three attempts.
    * - R8
      - The noise budget assumed nf of 2 and no flicker, and reached 117 to 131 uV
        at ff_hot.
