@@ -38,7 +38,11 @@ check: logic
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: logic test-tcl check signoff
+# The own checks read the benches of the sign-off run, which has just been made.
+test: logic test-tcl
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	tclsh tests/own_checks.tcl --from build/signoff/pilot_track/spec || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

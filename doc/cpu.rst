@@ -41,8 +41,10 @@ everywhere, which ngspice also takes as its largest internal step.
      - 27 us transient with Icarus, one mismatch sample
      - about 68 s (20 samples: 22.6 min)
 
-The whole ``make test`` (logic build, Tcl tests, the own check's ff_hot ``function``
-run, and ``signoff run`` with its four corners, 20 offset samples and the planted fault)
+The whole ``make test`` (logic build, Tcl tests, a separate ff_hot ``function`` run
+for the own check, and ``signoff run`` with its four corners, 20 offset samples and the
+planted fault)
 took 10 min of wall time and 68.6 min of CPU on 8 cores in the working tree, and
-617 s of wall time in ``.ci/run`` on a fresh clone with an empty HOME. A single run stays under
+617 s of wall time in ``.ci/run`` on a fresh clone with an empty HOME. The own check
+now reads the ff_hot ``function`` run of ``signoff run`` instead of running its own. A single run stays under
 4 min, well inside the 15 min bound.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, with only the specification and
 the plan to hand. Each finding below was worked as a concrete case, then fixed in the
 plan. A second reading of the plan added R12 to R14, which were worked
-by hand. R12 was then run on the circuit: with the source resistors silent, the track
-``.noise`` result at tt and 85 C fell from 51.5 to 47.4 uV, 0.81 of 2kT/(beta Cs), a
+by hand. R12 was then run on the circuit: in the ``noise`` bench at tt and 85 C, run
+outside CI with a copy of the deck whose source resistors were silent, the track
+``.noise`` result fell from 51.5 to 47.4 uV, 0.81 of 2kT/(beta Cs), a
 smaller loss than the review's case because S2 (3.2 kohm) dominates the track
 resistance here. The last column names the test
 or run that covers each finding, or says that it is still planned.
@@ -74,9 +75,10 @@ or run that covers each finding, or says that it is still planned.
      - Turn-off is sequenced: the capacitor's bottom plate is pulled down first and
        the gate pull-down is enabled a few gate delays later.
      - Own stress check on the ``function`` run at ff_hot (every terminal pair of
-       every ``sampler_core`` device, fail above 1.98 V). The boosted path reads
-       1.967 V; a logic inverter's rail overshoot reads 2.016 V and is listed as
-       unmet after three attempts.
+       every ``sampler_core`` device, fail above 1.98 V), its code tested in
+       ``tests/stress.test``. In the ``signoff run`` of ``make test`` the boosted
+       path reads 1.967 V and a logic inverter's rail overshoot 2.016 V, listed
+       as unmet after three attempts.
    * - R8
      - The noise budget assumed nf of 2 and no flicker, and reached 117 to 131 uV
        at ff_hot.

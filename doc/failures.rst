@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and the fix. Figures name the run that showed them.
+Each entry gives what failed, why, and the fix. All figures are schematic. Unless an
+entry names another run, they come from ``signoff sim signoff/pilot_track.toml BENCH
+--corner CORNER`` on the circuits of the time, outside CI.
 
 Common-mode loop too slow to start
 ----------------------------------
@@ -14,8 +16,8 @@ against the 20 mV row. The ``sfdr`` bench refused to start its record.
 Fix: Cr is 0.4 pF, so two thirds of the error goes each cycle. Cr only loads the
 outputs in track, when S4 shorts them. ``vcmo`` was moved to its own resistor string and
 its decoupling cut to 1 pF, because the summing nodes kick ``vcmi`` each cycle and a
-shared string passed five sixths of that kick to ``vcmo``. A cold start at tt now ends
-0.25 mV off at 10 us (block run outside CI).
+shared string passed five sixths of that kick to ``vcmo``. In the ``signoff run`` of
+``make test`` the ``startup`` bench now reads 0.27 mV at tt and 0.39 mV at worst.
 
 Bench DC paths too weak
 -----------------------
@@ -42,7 +44,8 @@ Transient step capped at the print step
 ngspice caps its internal step at the smaller of the print step and a fiftieth of the
 span. A print step of 0.1 ns made the 25 us ``function`` run take 292 s of CPU at tt.
 With a 5 ns print step the truncation-error control still refines every clock edge, the
-held error moved from 0.1473 to 0.1428 mV, and the run took 27 s.
+held error moved from 0.1473 to 0.1428 mV, and the run took 27 s (the same deck in
+plain ngspice at tt).
 
 Sampled noise below kT/C in .noise
 ----------------------------------
@@ -55,9 +58,9 @@ so the check catches that slip.
 Noise over the limit at ff_hot
 ------------------------------
 With a 1 pF band-limiting capacitor per output, the ``noise`` bench read 131.8 uV at
-ff_hot and 85 C against the 130 uV row (hold 116 uV, 73% of it from the OTA). The kit's
-channel noise puts the OTA's noise factor near 5 on the budget's scale, where 2.8 was
-planned. The band limit is now 1.5 pF per output, which gives 124.4 uV at ff_hot. The
+ff_hot and 85 C against the 130 uV row (hold 116 uV, 73% of it from the OTA). A
+``.noise`` run of the OTA alone at tt put its noise factor near 5 on the budget's
+scale, where 2.8 was planned, because the kit's channel noise is high. The band limit is now 1.5 pF per output, which gives 124.4 uV at ff_hot. The
 closed loop slows by about 14%, and the ``settle`` bench still reads 0.0017 mV at
 ss_hot.
 

@@ -88,9 +88,9 @@ votes the search ends on the 91st rising edge of `trk` after reset (about 91 us)
 Two commands cover the work:
 
 - `make main` runs the whole circuit at the typical corner (the `function` bench).
-- `make test` builds the logic from source, runs the Tcl tests and the own checks, then
-  `signoff run` on `signoff/pilot_track.toml`. CI (`.ci/run`) runs exactly this and
-  prints `signoff/pending`.
+- `make test` builds the logic from source, runs the Tcl tests, then `signoff run` on
+  `signoff/pilot_track.toml`, then the own checks, which read the benches of that run.
+  CI (`.ci/run`) runs exactly this and prints `signoff/pending`.
 
 `make sim BENCH=noise CORNER=ff_hot` runs one bench at one corner while designing.
 
@@ -108,5 +108,5 @@ in `signoff/pending`.
 | `benches/` | ngspice decks, the `offset` command bench, the spectrum, noise and stress code |
 | `logic/` | `trim_sar.sv` and its d_cosim wrapper |
 | `signoff/` | `pilot_track.toml`, the locked limits, `pending` |
-| `tests/` | Tcl tests, own checks, planted faults |
+| `tests/` | Tcl tests of the spectrum, noise and stress code, own checks, planted faults |
 | `doc/` | design review, failures, CPU times |
