@@ -46,5 +46,6 @@ for the own check, and ``signoff run`` with its four corners, 20 offset samples 
 planted fault)
 took 10 min of wall time and 68.6 min of CPU on 8 cores in the working tree, and
 617 s of wall time in ``.ci/run`` on a fresh clone with an empty HOME. The own check
-now reads the ff_hot ``function`` run of ``signoff run`` instead of running its own. A single run stays under
+now reads the ff_hot ``function`` run of ``signoff run`` instead of running its own,
+and ``make test`` then took 596 s in ``.ci/run`` on a fresh clone. A single run stays under
 4 min, well inside the 15 min bound.
