@@ -38,6 +38,7 @@ Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 {vdd}
 Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
+Vquarter quarter 0 {vdd}
 
 .options reltol=1e-4
 .control

@@ -24,6 +24,7 @@ Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 {vdd}
 Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
+Vquarter quarter 0 {vdd}
 
 * DC PATHS FOR THE CAPACITOR-ONLY NODES
 * Bench only: after the settling run, each floating capacitor is held at its voltage

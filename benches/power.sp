@@ -16,6 +16,7 @@ Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 {vdd}
 Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
+Vquarter quarter 0 {vdd}
 
 * The bias current source hangs on the same supply, so it is counted too.
 * Clock and trim drivers are the host's and are not counted.

@@ -17,38 +17,77 @@ Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 {vdd}
 Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
+Vquarter quarter 0 {vdd}
 
 .options reltol=1e-5
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xcm.vcmo)
-tran 5n 80u 15u
+save v(outp) v(outn) v(xdut.vcmi) v(xdut.xcm.vcmo)
+tran 5n 90u 0
 
 let held = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn)) / 2 - v(xdut.xcm.vcmo)
 
-* The record starts only once the common mode is within 1 mV
-meas tran cm_start find outcm at=16.989u
-let cm_start_mv = cm_start * 1000
-print cm_start_mv
-
-let record = vector(64)
+* REFERENCES AT THE SAMPLING INSTANT OF EACH CYCLE
+let last_start = 26
+let vcmi_at = vector(last_start + 1)
+let vcmo_at = vector(last_start + 1)
+let cm_at = vector(last_start + 1)
 let k = 0
-while k < 64
-  let thold = (16 + k) * 1u + 989n
-  meas tran vheld find held at=$&thold
-  let record[k] = vheld
+while k <= last_start
+  let t = k * 1u + 989n
+  meas tran vi find v(xdut.vcmi) at=$&t
+  meas tran vo find v(xdut.xcm.vcmo) at=$&t
+  meas tran cm find outcm at=$&t
+  let vcmi_at[k] = vi
+  let vcmo_at[k] = vo
+  let cm_at[k] = cm
   let k = k + 1
 end
 
-if abs(cm_start) < 1m
+* START OF THE RECORD
+* The first cycle after which vcmi and vcmo have each moved less than 50 uV over
+* the 8 cycles before it and the output common mode is within 1 mV of vcmo.
+let record_start = -1
+let k = 8
+while k <= last_start
+  if record_start < 0
+    let vcmi_drift = 0
+    let vcmo_drift = 0
+    let j = 1
+    while j <= 8
+      let vcmi_drift = max(vcmi_drift, abs(vcmi_at[k] - vcmi_at[k - j]))
+      let vcmo_drift = max(vcmo_drift, abs(vcmo_at[k] - vcmo_at[k - j]))
+      let j = j + 1
+    end
+    if vcmi_drift < 50u & vcmo_drift < 50u & abs(cm_at[k]) < 1m
+      let record_start = k
+      let start_vcmi_drift_uv = vcmi_drift * 1e6
+      let start_vcmo_drift_uv = vcmo_drift * 1e6
+      let start_cm_mv = cm_at[k] * 1e3
+    end
+  end
+  let k = k + 1
+end
+
+if record_start < 0
+  echo "references not settled by cycle $&last_start (vcmi and vcmo within 50 uV over 8 cycles, common mode within 1 mV), no record written"
+else
+  echo "record starts at cycle $&record_start: vcmi moved $&start_vcmi_drift_uv uV and vcmo $&start_vcmo_drift_uv uV over the 8 cycles before, common mode $&start_cm_mv mV from vcmo"
+  print record_start start_vcmi_drift_uv start_vcmo_drift_uv start_cm_mv
+  let record = vector(64)
+  let k = 0
+  while k < 64
+    let thold = (record_start + k) * 1u + 989n
+    meas tran vheld find held at=$&thold
+    let record[k] = vheld
+    let k = k + 1
+  end
   setplot new
   let index = vector(64)
   let held = tran1.record
   setscale index
   wrdata held.dat held
-else
-  echo "common mode not settled before the record, no record written"
 end
 rusage cputime
 .endc

@@ -13,7 +13,7 @@ Xcore inp inn botp botn sump sumn trk vdd 0 sampler_core
 Xflip botp botn sump sumn outp outn vcmi trk trke hld vdd 0 flip_switches
 Xamp sumn sump amp_outp amp_outn cmfb foldp foldn vbn ibias vdd 0 ota
 Xcm outp outn cmfb vcmi vbn trk hld vdd 0 cmfb
-Xtrim foldp foldn trim4 trim3 trim2 trim1 trim0 half vbn vdd 0 trim_dac
+Xtrim foldp foldn trim4 trim3 trim2 trim1 trim0 half quarter vbn vdd 0 trim_dac
 
 * INJECTION
 Vsensep amp_outp injp 0
@@ -41,6 +41,7 @@ Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 {vdd}
 Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
+Vquarter quarter 0 {vdd}
 
 * DC PATHS FOR THE CAPACITOR-ONLY NODES
 * Bench only: after the settling run, each floating capacitor is held at its voltage

@@ -6,7 +6,7 @@ Vsupply vdd 0 pwl(0 0 1u {vdd})
 Ibias vdd ibias 10u
 
 * DEVICE UNDER TEST AND HOST LOAD
-Xdut inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half ibias vdd 0 sample_hold
+Xdut inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias vdd 0 sample_hold
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
@@ -24,6 +24,7 @@ Vtrim2 trim2 0 pwl(0 0 1u {vdd})
 Vtrim1 trim1 0 pwl(0 0 1u {vdd})
 Vtrim0 trim0 0 pwl(0 0 1u {vdd})
 Vhalf half 0 pwl(0 0 1u {vdd})
+Vquarter quarter 0 pwl(0 0 1u {vdd})
 
 .options reltol=1e-4
 .control

@@ -60,11 +60,10 @@ XMdummyN cmfb trk_bar cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12
 XMdummyP cmfb trk_buf cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of one refresh switch
 
 * REFERENCE LADDERS
-* vcmo has its own string because vcmi recovers slowly from the common-mode
+* vcmo has its own string because every track kicks vcmi with the common-mode
 * charge of the summing nodes, and on a shared string vcmo followed it and held
-* the output common mode off for many cycles after start-up. The vcmo string
-* takes the larger current because every hold dumps the refresh capacitors'
-* error charge into vcmo.
+* the output common mode off for many cycles after start-up. The vcmi string
+* is the stiffer one so that records and trim decisions can start early.
 XRo1 vdd vcmo_tap1 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ 114 kohm unit, both strings 4.7 uA at ff_hot
 XRo2 vcmo_tap1 vcmo_tap2 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
 XRo3 vcmo_tap2 vcmo_tap3 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
@@ -74,16 +73,16 @@ XRo6 vcmo_tap5 vcmo_tap6 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
 XRo7 vcmo_tap6 vcmo_tap7 vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
 XRo8 vcmo_tap7 vss vss sky130_fd_pr__res_high_po w=0.35 l=112 $ unit
 
-XRi1 vdd vcmi_tap1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 102 kohm unit
-XRi2 vcmi_tap1 vcmi_tap2 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
-XRi3 vcmi_tap2 vcmi_tap3 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
-XRi4 vcmi_tap3 vcmi vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
-XRi5 vcmi vcmi_tap5 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
-XRi6 vcmi_tap5 vcmi_tap6 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
-XRi7 vcmi_tap6 vcmi_tap7 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
-XRi8 vcmi_tap7 vcmi_tap8 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
-XRi9 vcmi_tap8 vcmi_tap9 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
-XRi10 vcmi_tap9 vss vss sky130_fd_pr__res_high_po w=0.35 l=100 $ unit
+XRi1 vdd vcmi_tap1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 25.5 kohm unit, vcmi settles with a 0.6 us time constant on 10 pF
+XRi2 vcmi_tap1 vcmi_tap2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
+XRi3 vcmi_tap2 vcmi_tap3 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
+XRi4 vcmi_tap3 vcmi vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
+XRi5 vcmi vcmi_tap5 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
+XRi6 vcmi_tap5 vcmi_tap6 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
+XRi7 vcmi_tap6 vcmi_tap7 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
+XRi8 vcmi_tap7 vcmi_tap8 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
+XRi9 vcmi_tap8 vcmi_tap9 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
+XRi10 vcmi_tap9 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
 
 * REFERENCE DECOUPLING
 XCvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, opposite 0.66 V kicks on both summing nodes move it by 70 mV at most

@@ -1,8 +1,8 @@
 .subckt flip_switches botp botn sump sumn outp outn vcmi trk trke hld vdd vss
 
 * CLOCK BUFFERS
-XMtrkeN trke_bar trke vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.13 ns edge into both S2 gates at ss_cold
-XMtrkeP trke_bar trke vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for a centred trip point
+XMtrkeN trke_bar trke vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 $ 0.25 pF of S2 gates, about 0.2 ns edge at ss_cold
+XMtrkeP trke_bar trke vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87 $ twice the nfet for a centred trip point
 
 XMtrk1N trk_bar trk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ S4 gates are a few fF
 XMtrk1P trk_bar trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet
@@ -15,8 +15,10 @@ XMhld2N hld_buf hld_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 XMhld2P hld_buf hld_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 
 * S2 TOP PLATES TO VCMI
-XMs2p sump trke_bar vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5.5 kohm at ss_cold, a 0.66 V kick on 3.4 pF settles to 0.1 mV in 200 ns
-XMs2n sumn trke_bar vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XMs2p
+* S2 sits in series with the source and the input switch while the charge is
+* sampled, so its resistance must stay small against theirs at every corner.
+XMs2p sump trke_bar vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=6.525 pd=40.32 ps=50.9 $ under 600 ohm at ss_cold, below the 500 ohm source plus the input switch
+XMs2n sumn trke_bar vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=6.525 pd=40.32 ps=50.9 $ same as XMs2p
 
 * S3 BOTTOM PLATES TO OUTPUTS
 * The on-resistance sits in the hold loop in series with Cs. It peaks at

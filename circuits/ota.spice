@@ -79,8 +79,11 @@ XMSN4 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=
 XMSN5 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT LOAD
-XCLP outp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF noise band limit, holds 130 uV at ff_hot
-XCLN outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF noise band limit, holds 130 uV at ff_hot
+* The hold noise falls as the output load rises, and settling has the margin to pay for it.
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit, two per output for the noise band limit
+XCLP1 outp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ second unit
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit, two per output for the noise band limit
+XCLN1 outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ second unit
 
 * REFERENCE AND NMOS CASCODE BIAS
 * The bias current enters at the cascode gate, and the drop across XRN puts

@@ -1,4 +1,4 @@
-.subckt sample_hold inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half ibias vdd vss
+.subckt sample_hold inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias vdd vss
 
 * SAMPLING
 Xcore inp inn botp botn sump sumn trk vdd vss sampler_core
@@ -14,6 +14,6 @@ Xamp sumn sump outp outn cmfb foldp foldn vbn ibias vdd vss ota
 Xcm outp outn cmfb vcmi vbn trk hld vdd vss cmfb
 
 * OFFSET TRIM
-Xtrim foldp foldn trim4 trim3 trim2 trim1 trim0 half vbn vdd vss trim_dac
+Xtrim foldp foldn trim4 trim3 trim2 trim1 trim0 half quarter vbn vdd vss trim_dac
 
 .ends

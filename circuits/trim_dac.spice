@@ -1,4 +1,4 @@
-.subckt trim_dac foldp foldn trim4 trim3 trim2 trim1 trim0 half vbn vdd vss
+.subckt trim_dac foldp foldn trim4 trim3 trim2 trim1 trim0 half quarter vbn vdd vss
 
 * INPUT BUFFERS
 XMBUFN4A bit4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input, minimum size

@@ -110,3 +110,21 @@ rail through its gate-drain capacitance. At VDD = 1.98 V any overshoot of a
 rail-connected node exceeds the limit, and slowing the inverters does not shrink the
 kick, which scales with that capacitance, the pull-up resistance and the input slope.
 The check stays unmet and listed in ``signoff/pending``.
+
+SFDR record inside a start-up transient
+---------------------------------------
+The ``sfdr`` record started at a fixed 16 us. At ss_cold it read 70.5 dB with its
+largest spur in bin 30, next to the tone, and an SNDR of 63.7 dB. ``vcmi`` was still
+settling (0.9805 V at 16 us, 0.9715 V at 30 us), and S2, a 3/0.35 pfet of about
+5.5 kohm at ss_cold, set most of the 18 ns track time constant, so the phase of the
+sampled tone followed ``vcmi``. The same deck with its record moved to 48 us read
+78.6 dB with HD3 the largest spur.
+
+Fix: S2 is 36/0.35 (426 ohm at ss_cold from the ``switch_res`` bench), below the
+500 ohm source plus the input switch, and its clock inverter is four times larger.
+The ``vcmi`` string is a quarter of its old resistance, so it settles with a 0.6 us
+time constant. The record now starts at the first cycle after which ``vcmi`` and
+``vcmo`` have each moved less than 50 uV over 8 cycles and the output common mode is
+within 1 mV, and the bench prints that cycle and the criterion. At ss_cold the record
+starts at cycle 19 and reads 102.4 dB, HD3 largest (``signoff sim
+signoff/pilot_track.toml sfdr --corner ss_cold``).
