@@ -5,16 +5,16 @@ CORNER  ?= tt
 
 LOGIC_SOURCES := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all main logic test-tcl check signoff test sim clean
+.PHONY: all main logic layout layout-picture test-tcl check signoff test sim crossings clean
 
 all: test
 
 # Whole circuit at the typical corner
-main:
+main: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # One bench at one corner while designing
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # LOGIC
@@ -28,6 +28,15 @@ build/logic/trim_sar_synth.v: logic/trim_sar.sv
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top trim_sar; check -assert; write_verilog -noattr $@"
 
+# LAYOUT
+layout:
+	@mkdir -p build/layout && rm -f build/layout/sampler_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/sampler_core.gds || { grep -i -m5 error build/layout/magic.log; exit 1; }
+
+layout-picture: layout
+	$(PYTHON_EXE) doc/layout_picture.py build/layout/sampler_core.gds doc/sampler_core_layout.png
+
 # TESTS
 test-tcl:
 	tclsh tests/all.tcl
@@ -35,14 +44,31 @@ test-tcl:
 check: logic
 	tclsh tests/own_checks.tcl
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/sampler_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# The own checks read the benches of the sign-off run, which has just been made.
-test: logic test-tcl
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+# The drawn core is judged on its own first, then simulated in every bench of the
+# whole circuit. The own checks read the benches of that run.
+test: logic layout test-tcl
+	status=0; \
+	$(SIGNOFF) run signoff/sampler_core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	tclsh tests/own_checks.tcl --from build/signoff/pilot_track/spec || status=1; \
 	exit $$status
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Outside CI: each block's shortest benches at the crossings of the specification's ranges.
+CROSSING_BENCHES := function stability startup
+
+crossings: layout
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold > build/crossings/$$bench.ss_cold.log 2>&1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 > build/crossings/$$bench.ff_hot_1v62.log 2>&1; \
+	  $(SIGNOFF) sim crossings/passives.toml $$bench --corner ss_cold_low_rc,ff_hot_high_rc > build/crossings/$$bench.passives.log 2>&1; \
+	done; \
+	grep -h -E '^(row|[a-z_]+ (ss|ff))' build/crossings/*.log

@@ -35,11 +35,11 @@ proc ::noise_budget::read_values {path} {
 # Block of a device from its instance path
 proc ::noise_budget::block_of {device} {
     foreach {pattern block} {
-        *xdut.xamp.*  ota
-        *xdut.xcore.* input_switch
-        *xdut.xflip.* flip_switch
-        *xdut.xcm.*   reference
-        *xdut.xtrim.* trim
+        *xamp.*  ota
+        *xcore.* input_switch
+        *xflip.* flip_switch
+        *xcm.*   reference
+        *xtrim.* trim
         rsp           source
         rsn           source
     } {

@@ -98,6 +98,13 @@ alter rdc_cbn = 1e8
 * Values that outlive their plot are kept in the const plot.
 setplot const
 let op_failures = 0
+
+* A DC path tied to a net that the netlist lacks makes a new floating node, and
+* its capacitor voltage reads near zero. The bootstrap capacitors hold VDD in hold.
+if abs(tran1.hold_cbp - tran1.supply) > 0.1 | abs(tran1.hold_cbn - tran1.supply) > 0.1
+  echo "settling run: the bootstrap capacitor nets xcore.xswp.boot, xcore.xswp.bottom, xcore.xswn.boot or xcore.xswn.bottom are missing or wrong"
+  let const.op_failures = op_failures + 1
+end
 let state = 0
 let pm_diff_deg = 0
 let gbw_mhz = 0

@@ -86,38 +86,4 @@ XMmain out gate in body sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 
 XMbodyon body gate in body sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; settles the well within the turn-on
 XMbodyoff body discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, enabled with the gate discharge
 
-* WIRE AND WELL LOADS
-Cwin in vss 20f
-Cwout out vss 20f
-Cwtrk trk vss 20f
-Cwvdd vdd vss 20f
-Cwckn ckn vss 5f
-Cwck ck vss 5f
-Cwdly1 dly1 vss 5f
-Cwdly2 dly2 vss 5f
-Cwdly3 dly3 vss 5f
-Cwdly4 dly4 vss 5f
-Cwdly5 dly5 vss 5f
-Cwdly6 dly6 vss 5f
-Cwdischarge discharge vss 5f
-Cwdischargestack discharge_stack vss 2f
-Cwboost boost vss 5f
-Cwready1 ready1 vss 5f
-Cwready2 ready2 vss 5f
-Cwready3 ready3 vss 5f
-Cwready ready vss 5f
-Cwreset reset vss 5f
-Cwresetstack reset_stack vss 2f
-Cwboot boot vss 5f
-Cwbottom bottom vss 5f
-Cwgate gate vss 5f
-Cwpassgate pass_gate vss 5f
-Cwcascode cascode vss 5f
-Cwbody body vss 5f
-Cwmim bottom vss 12f ; MIM bottom plate to substrate
-Cwnwell boot vss 10f ; n-well of the boot devices to substrate
-Cwpwell body vdd 25f ; main p-well to deep n-well
-Cwpwellcascode cascode vdd 5f ; cascode p-well to deep n-well
-Cwdnw vdd vss 30f ; deep n-well to substrate
-
 .ends

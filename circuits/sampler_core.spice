@@ -12,15 +12,4 @@ XCsp2 sump botp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 ; 1.50 pF at tt, half
 XCsn1 sumn botn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 ; 1.50 pF at tt, half of Cs
 XCsn2 sumn botn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 ; 1.50 pF at tt, half of Cs
 
-* WIRE AND PLATE LOADS
-Cwinp inp vss 20f
-Cwinn inn vss 20f
-Cwbotp botp vss 20f
-Cwbotn botn vss 20f
-Cwsump sump vss 20f
-Cwsumn sumn vss 20f
-Cwtrk trk vss 20f
-Cwmimp botp vss 25f ; bottom plate to substrate, 1500 um2 of met3
-Cwmimn botn vss 25f ; bottom plate to substrate, 1500 um2 of met3
-
 .ends
