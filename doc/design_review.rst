@@ -8,8 +8,10 @@ by hand. R12 was then run on the circuit: in the ``noise`` bench at tt and 85 C,
 outside CI with a copy of the deck whose source resistors were silent, the track
 ``.noise`` result fell from 51.5 to 47.4 uV, 0.81 of 2kT/(beta Cs), a
 smaller loss than the review's case because S2 (3.2 kohm) dominates the track
-resistance here. The last column names the test
-or run that covers each finding, or says that it is still planned.
+resistance here. The plan was read
+once more after the first circuit, which added R15 to R20. R19 concerns the model
+and comes with it. The last column names the test or run that covers each finding,
+or says that it is still planned.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,26 @@ or run that covers each finding, or says that it is still planned.
        product). The transistor bench, whose transients are noiseless, sets one.
      - ``offset`` bench with one vote. The vote under injected noise is planned in
        the model.
+   * - R15
+     - The ``sfdr`` record started at 16 us, inside the settling of ``vcmi``, and
+       S2 (5.5 kohm at ss_cold) set most of the track time constant, so the
+       sampled phase followed ``vcmi``. ss_cold read 70.5 dB with the largest spur
+       next to the tone.
+     - high
+     - S2 is 36/0.35 (426 ohm at ss_cold). The ``vcmi`` string is four times
+       stiffer. The record starts at the first cycle after which ``vcmi`` and
+       ``vcmo`` moved less than 50 uV over 8 cycles with the common mode within
+       1 mV, and the bench prints that cycle.
+     - ``sfdr`` rows at every corner; own check ``switch_ron`` at ss_cold.
+   * - R20
+     - ``noise.sp`` and ``stability.sp`` tied DC paths to the bootstrap capacitor
+       nets and read a capacitor instance inside the core. On the flat extracted
+       core those names do not exist, and the paths made new floating nodes.
+     - medium
+     - ``bootstrap_switch`` is its own layout cell, placed as ``xswp`` and
+       ``xswn``, with ``boot`` and ``bottom`` labelled. Both benches wire the
+       leaves themselves, so signoff maps ``xcore.xswp.boot`` to the extracted
+       ``xcore.xswp_boot``. Cs is read from a second core with its switches
+       open. Each bench fails when the bootstrap capacitors do not hold VDD in
+       hold, which is what a missing net shows.
+     - ``noise``, ``pm_hold`` and ``pm_cm`` rows on the extracted core.
