@@ -128,3 +128,25 @@ time constant. The record now starts at the first cycle after which ``vcmi`` and
 within 1 mV, and the bench prints that cycle and the criterion. At ss_cold the record
 starts at cycle 19 and reads 102.4 dB, HD3 largest (``signoff sim
 signoff/pilot_track.toml sfdr --corner ss_cold``).
+
+First drawing of the sampler core
+---------------------------------
+These were found by ``signoff run signoff/sampler_core.toml`` (DRC and LVS) and by
+``signoff sim signoff/pilot_track.toml function --corner tt`` on the extracted core.
+
+- DRC licon.2, 80 errors in KLayout and Magic: neighbouring devices shared a guard-ring
+  side and both drew contacts on it. Only the first device of a group now draws its
+  guard-ring contacts.
+- DRC nwell.2a: the merged PMOS n-well had notches between devices of different heights.
+  One n-well rectangle now covers each PMOS group.
+- Magic's MIM contact width rule: a via4 painted on a top-plate contact split it. The
+  via4 now sits on metal 4 tabs that only abut the plates.
+- LVS mismatch: the link from each switch output to its bottom plates took the sign of
+  an already negative coordinate, so each switch drove the other side's capacitors.
+- Stress on the first extracted core: the ``boost`` node reached 1.9855 V at tt against
+  1.843 V on the schematic, from 8.8 fF to ``discharge`` and 6.7 fF to ``ready1``
+  between long tracks at 0.5 um pitch. The NMOS and PMOS groups now alternate stage by
+  stage on a 0.8 um pitch, which gives 1.862 V at tt and 2.028 V at ff_hot.
+- Gate load: with the bootstrap capacitor and its PMOS at the far end of the cell,
+  ``gate`` carried 39 fF and the switch read 71.3 ohm at tt. Placed beside the deep
+  n-well island they leave 24 fF and 67.4 ohm (``switch_ron`` bench).
