@@ -46,24 +46,29 @@ while k <= last_start
 end
 
 * START OF THE RECORD
-* The first cycle after which vcmi and vcmo have each moved less than 50 uV over
-* the 8 cycles before it and the output common mode is within 1 mV of vcmo.
+* The first cycle after which vcmi and vcmo have each moved less than 50 uV over the
+* 8 cycles before it, and the output common mode less than 0.5 mV, within 20 mV of
+* vcmo. The tone moves the common mode by about 0.4 mV peak to peak, and mismatch
+* leaves it several mV off vcmo in steady state, so neither is held tighter.
 let record_start = -1
 let k = 8
 while k <= last_start
   if record_start < 0
     let vcmi_drift = 0
     let vcmo_drift = 0
+    let cm_drift = 0
     let j = 1
     while j <= 8
       let vcmi_drift = max(vcmi_drift, abs(vcmi_at[k] - vcmi_at[k - j]))
       let vcmo_drift = max(vcmo_drift, abs(vcmo_at[k] - vcmo_at[k - j]))
+      let cm_drift = max(cm_drift, abs(cm_at[k] - cm_at[k - j]))
       let j = j + 1
     end
-    if vcmi_drift < 50u & vcmo_drift < 50u & abs(cm_at[k]) < 1m
+    if vcmi_drift < 50u & vcmo_drift < 50u & cm_drift < 0.5m & abs(cm_at[k]) < 20m
       let record_start = k
       let start_vcmi_drift_uv = vcmi_drift * 1e6
       let start_vcmo_drift_uv = vcmo_drift * 1e6
+      let start_cm_drift_mv = cm_drift * 1e3
       let start_cm_mv = cm_at[k] * 1e3
     end
   end
@@ -71,10 +76,10 @@ while k <= last_start
 end
 
 if record_start < 0
-  echo "references not settled by cycle $&last_start (vcmi and vcmo within 50 uV over 8 cycles, common mode within 1 mV), no record written"
+  echo "references not settled by cycle $&last_start (vcmi and vcmo within 50 uV and the common mode within 0.5 mV over 8 cycles, the common mode within 20 mV of vcmo), no record written"
 else
-  echo "record starts at cycle $&record_start: vcmi moved $&start_vcmi_drift_uv uV and vcmo $&start_vcmo_drift_uv uV over the 8 cycles before, common mode $&start_cm_mv mV from vcmo"
-  print record_start start_vcmi_drift_uv start_vcmo_drift_uv start_cm_mv
+  echo "record starts at cycle $&record_start: over the 8 cycles before, vcmi moved $&start_vcmi_drift_uv uV, vcmo $&start_vcmo_drift_uv uV and the common mode $&start_cm_drift_mv mV, which is $&start_cm_mv mV from vcmo"
+  print record_start start_vcmi_drift_uv start_vcmo_drift_uv start_cm_drift_mv start_cm_mv
   let record = vector(64)
   let k = 0
   while k < 64

@@ -110,10 +110,10 @@ XMPR prmid vbps vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.5
 XMBT tailrep vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail finger
 XMRIP prmidt inp tailrep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair density
 XMRIN prmidt inn tailrep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair density
-XMDA vbpt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DAC unit
+XMDA vbpt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ DAC unit
 XMDS prmidt vdd cellrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DAC steering switch, held on
-XMDB cellrep vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DAC unit
-XMPRCT vbpt vcp prmidt vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ output cascode Vgs at one DAC unit
+XMDB cellrep vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ DAC unit
+XMPRCT vbpt vcp prmidt vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ output cascode Vgs at one DAC unit
 XMPRT prmidt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one folding source finger
 
 * START-UP

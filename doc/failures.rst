@@ -150,3 +150,14 @@ These were found by ``signoff run signoff/sampler_core.toml`` (DRC and LVS) and 
 - Gate load: with the bootstrap capacitor and its PMOS at the far end of the cell,
   ``gate`` carried 39 fF and the switch read 71.3 ohm at tt. Placed beside the deep
   n-well island they leave 24 fF and 67.4 ohm (``switch_ron`` bench).
+
+SFDR record refused under mismatch
+----------------------------------
+With the record waiting for the output common mode to be within 1 mV of ``vcmo``,
+``signoff sim signoff/pilot_track.toml sfdr --corner ss_cold --samples 5`` wrote no
+record in 2 of 5 samples (tt too), and one more started only at the last allowed
+cycle. The SC CMFB passes the sinks' current mismatch to the output common mode, which
+then sits up to several mV off ``vcmo`` in steady state (-4.6 mV in one sample at
+ss_cold, over 5 mV in another). The start criterion now judges settling: ``vcmi`` and
+``vcmo`` within 50 uV and the output common mode within 0.5 mV over 8 cycles, and the
+common mode within 20 mV of ``vcmo``, the start-up bound of the specification.

@@ -2,13 +2,14 @@
 `timescale 1ns/1ps
 module trim_sar #(
   parameter int WAIT_CYCLES = 16,  // CMFB settling before the first decision
-  parameter int VOTES = 15         // held samples per bit decision, odd
+  parameter int VOTES = 15         // held samples per decision, odd
 ) (
   input  logic       clk,          // rising edge of trk
   input  logic       rst_n,
   input  logic       cmp,          // 1: held output above the comparator threshold
   output logic [4:0] trim,
   output logic       half,
+  output logic       quarter,
   output logic       cal_busy,
   output logic       done
 );
@@ -22,7 +23,11 @@ module trim_sar #(
   logic [WAIT_BITS-1:0] wait_count;
   logic [VOTE_BITS-1:0] vote_count;
   logic [VOTE_BITS-1:0] above_count;
-  logic [2:0]           bit_index;
+  logic [2:0]           step;          // 5 to 1: trim[4:0], 0: half
+  logic [5:0]           code;          // {trim, half}, in half-LSB steps
+
+  assign trim = code[5:1];
+  assign half = code[0];
 
   // An unknown or floating comparator output counts as "below".
   logic above;
@@ -41,19 +46,19 @@ module trim_sar #(
       wait_count  <= '0;
       vote_count  <= '0;
       above_count <= '0;
-      bit_index   <= 3'd4;
-      trim        <= 5'd15;
-      half        <= 1'b1;
+      step        <= 3'd5;
+      code        <= 6'b011111;      // centre: code 15 with half and quarter on
+      quarter     <= 1'b1;
       cal_busy    <= 1'b1;
       done        <= 1'b0;
     end else begin
       case (state)
         WAIT: begin
           if (wait_count == WAIT_BITS'(WAIT_CYCLES - 1)) begin
-            state     <= SEARCH;
-            trim      <= 5'b10000;
-            half      <= 1'b0;
-            bit_index <= 3'd4;
+            state   <= SEARCH;
+            code    <= 6'b100000;
+            quarter <= 1'b0;
+            step    <= 3'd5;
           end else begin
             wait_count <= wait_count + 1'b1;
           end
@@ -69,17 +74,19 @@ module trim_sar #(
 
             // Each held sample reflects the code set one edge earlier.
             if (clear_bit) begin
-              trim[bit_index] <= 1'b0;
+              code[step] <= 1'b0;
             end
 
-            if (bit_index == 3'd0) begin
+            // The quarter cell lifts the last code by half a step, which
+            // centres the residual on the threshold.
+            if (step == 3'd0) begin
               state    <= FINISHED;
-              half     <= 1'b1;
+              quarter  <= 1'b1;
               cal_busy <= 1'b0;
               done     <= 1'b1;
             end else begin
-              trim[bit_index - 3'd1] <= 1'b1;
-              bit_index <= bit_index - 3'd1;
+              code[step - 3'd1] <= 1'b1;
+              step <= step - 3'd1;
             end
           end
         end

@@ -4,7 +4,7 @@ module trim_sar_cosim #(
   parameter int VOTES = 1
 ) (
   input  logic [2:0] din,          // {cmp, rst_n, clk}
-  output logic [7:0] dout          // {done, cal_busy, half, trim[4:0]}
+  output logic [8:0] dout          // {done, cal_busy, quarter, half, trim[4:0]}
 );
 
   trim_sar #(.VOTES(VOTES)) search (
@@ -13,8 +13,9 @@ module trim_sar_cosim #(
     .cmp      (din[2]),
     .trim     (dout[4:0]),
     .half     (dout[5]),
-    .cal_busy (dout[6]),
-    .done     (dout[7])
+    .quarter  (dout[6]),
+    .cal_busy (dout[7]),
+    .done     (dout[8])
   );
 
 endmodule

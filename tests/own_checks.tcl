@@ -77,6 +77,109 @@ if {[lindex $argv 0] eq "--from"} {
     stress_check build/signoff/pilot_track.sim.function/spec/function/ff_hot/post.log
 }
 
+# TRIM DAC SPAN ON EVERY CORNER
+# A static code each (0, then 31) at the four corners without mismatch. The
+# signoff run does not run this deck, so it runs here with or without --from.
+proc dac_span_check {} {
+    set out build/own/dac_span
+    if {[catch {exec signoff sim benches/trim_checks.toml dac_span --samples 0 -j 2 --out $out 2>@1} output]} {
+        report dac_span 0 "the dac_span deck did not run: [lindex [split $output \n] end]" 0
+        return
+    }
+    set ok 1
+    set spans {}
+    foreach corner {tt ss_cold ss_hot ff_hot} {
+        set log [file join $out spec dac_span $corner run.log]
+        if {![file exists $log]} {
+            report dac_span 0 "no dac_span run at $corner in $out" 0
+            return
+        }
+        set values [figures $log]
+        if {![dict exists $values span_mv] || ![dict exists $values lsb_mv]} {
+            report dac_span 0 "no span or LSB in $log" 0
+            return
+        }
+        set span [dict get $values span_mv]
+        if {![string is double -strict $span] || $span < 20} {
+            set ok 0
+        }
+        lappend spans [format "%s %.2f mV (LSB %.3f mV)" $corner $span [dict get $values lsb_mv]]
+    }
+    report dac_span $ok "span from code 0 to code 31 at least 20 mV: [join $spans {, }]"
+}
+dac_span_check
+
+# TRIM AFTER SUPPLY DROOP
+# An 8 mV input offset trimmed at 1.98 V, then read with the code kept after the
+# rail falls to 1.62 V, at tt. Also run here in both modes.
+proc droop_check {} {
+    set out build/own/trim_supply_droop
+    if {[catch {exec signoff sim benches/trim_checks.toml trim_supply_droop --corner tt --samples 0 -j 1 --out $out 2>@1} output]} {
+        report trim_supply_droop 0 "the droop bench did not run: [lindex [split $output \n] end]" 0
+        return
+    }
+    set log [file join $out spec trim_supply_droop tt command.log]
+    if {![file exists $log]} {
+        report trim_supply_droop 0 "no droop run in $out" 0
+        return
+    }
+    set values [figures $log]
+    foreach name {droop_offset_mv offset_1v98_mv offset_untrimmed_mv trim_code trim_half} {
+        if {![dict exists $values $name]} {
+            report trim_supply_droop 0 "no $name in $log" 0
+            return
+        }
+    }
+    set offset [dict get $values droop_offset_mv]
+    report trim_supply_droop [expr {$offset <= 0.6}] \
+        [format "%.4f mV at 1.62 V (at most 0.6), %.4f mV at 1.98 V, %.4f mV untrimmed, code %d half %d" \
+            $offset [dict get $values offset_1v98_mv] [dict get $values offset_untrimmed_mv] \
+            [dict get $values trim_code] [dict get $values trim_half]]
+}
+droop_check
+
+# SWITCH RESISTANCE AND LADDER TAPS AT SS_COLD
+# S2 must stay below the 500 ohm source plus the input switch, S3 under 1 kohm over
+# the output range, and S4 short enough to clear the outputs within track. The ladder
+# taps must sit at VDD/2 (vcmo) and 0.6 VDD (vcmi).
+proc switch_check {log} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach {match name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $text] {
+        dict set values $name $value
+    }
+    foreach name {s2_ohm s3_ohm s4_ohm vcmi_v vcmo_v} {
+        if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+            report switch_ron 0 "no figure $name in $log" 0
+            return
+        }
+    }
+    set supply 1.62
+    set limits [list \
+        s2_ohm [dict get $values s2_ohm] 600 \
+        s3_ohm [dict get $values s3_ohm] 1000 \
+        s4_ohm [dict get $values s4_ohm] 10000 \
+        vcmi_error_mv [expr {abs([dict get $values vcmi_v] - 0.6 * $supply) * 1e3}] 10 \
+        vcmo_error_mv [expr {abs([dict get $values vcmo_v] - 0.5 * $supply) * 1e3}] 10]
+    set ok 1
+    set parts {}
+    foreach {name value limit} $limits {
+        if {$value > $limit} {
+            set ok 0
+        }
+        lappend parts [format "%s %.4g (at most %g)" $name $value $limit]
+    }
+    report switch_ron $ok "ss_cold: [join $parts {, }]"
+}
+
+if {[catch {exec signoff sim signoff/pilot_track.toml switch_res --corner ss_cold 2>@1} output]} {
+    report switch_ron 0 "the switch_res bench did not run at ss_cold: [lindex [split $output \n] end]" 0
+} else {
+    switch_check build/signoff/pilot_track.sim.switch_res/spec/switch_res/ss_cold/run.log
+}
+
 puts "listed misses: $missed"
 puts "checks: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

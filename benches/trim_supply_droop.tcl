@@ -1,0 +1,105 @@
+set bench trim_supply_droop
+set root [pwd]
+source [file join $root benches trim_common.tcl]
+require_environment
+set work $::env(SIGNOFF_DIR)
+set vvp [build_search $root $work]
+
+# DECK
+set deck [file join $work droop.sp]
+set channel [open $deck w]
+puts $channel [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
+        @ROOT@ $root @SEARCH@ [search_netlist $vvp 0.8]] {trim_supply_droop: trim at 1.98 V, offset read after the rail falls to 1.62 V
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/sample_hold.spice
+
+* FALLING RAIL, BIAS AND DEVICE UNDER TEST
+* The load of the fixture, on a rail that falls from 1.98 V to 1.62 V between 23
+* and 24 us, after the search has ended. Host clocks, inputs and trim lines
+* follow the rail.
+Vsupply vdd 0 pwl(0 1.98 23u 1.98 24u 1.62)
+Ibias vdd ibias 10u
+Xdut inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias vdd 0 sample_hold
+XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* CLOCKS ON THE RAIL
+Vtrku trk_unit 0 pulse(0 1 0 1n 1n 529n 1u)
+Btrk trk_drive 0 V = v(vdd) * v(trk_unit)
+Rtrk trk_drive trk 50
+Vtrkeu trke_unit 0 pulse(0 1 0 1n 1n 524n 1u)
+Btrke trke_drive 0 V = v(vdd) * v(trke_unit)
+Rtrke trke_drive trke 50
+Vhldu hld_unit 0 pulse(0 1 540n 1n 1n 449n 1u)
+Bhld hld_drive 0 V = v(vdd) * v(hld_unit)
+Rhld hld_drive hld 50
+
+* 8 MV DIFFERENTIAL INPUT THROUGH 500 OHM
+Bsigp sigp 0 V = v(vdd) / 2 + 4m
+Bsign sign 0 V = v(vdd) / 2 - 4m
+Rsp sigp inp 500
+Rsn sign inn 500
+@SEARCH@
+* TRIM LINES
+Bcode4 code4 0 V = v(vdd) * v(sar4)
+Bcode3 code3 0 V = v(vdd) * v(sar3)
+Bcode2 code2 0 V = v(vdd) * v(sar2)
+Bcode1 code1 0 V = v(vdd) * v(sar1)
+Bcode0 code0 0 V = v(vdd) * v(sar0)
+Bcodeh codeh 0 V = v(vdd) * v(sarhalf)
+Bcodeq codeq 0 V = v(vdd) * v(sarquarter)
+Rtrim4 code4 trim4 50
+Rtrim3 code3 trim3 50
+Rtrim2 code2 trim2 50
+Rtrim1 code1 trim1 50
+Rtrim0 code0 trim0 50
+Rhalf codeh half 50
+Rquarter codeq quarter 50
+
+.options reltol=1e-5
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sarhalf) v(sarquarter) v(sardone)
+tran 5n 29u
+let held = v(outp) - v(outn)
+let code = 16 * v(sar4) + 8 * v(sar3) + 4 * v(sar2) + 2 * v(sar1) + v(sar0)
+meas tran untrimmed find held at=15.989u
+meas tran high find held at=22.989u
+meas tran low find held at=28.989u
+meas tran rail find v(vdd) at=28.989u
+meas tran final_code find code at=22.5u
+meas tran final_half find v(sarhalf) at=22.5u
+meas tran final_quarter find v(sarquarter) at=22.5u
+meas tran final_done find v(sardone) at=22.5u
+echo "figure untrimmed_v = $&untrimmed"
+echo "figure high_v = $&high"
+echo "figure low_v = $&low"
+echo "figure rail_v = $&rail"
+echo "figure final_code = $&final_code"
+echo "figure final_half = $&final_half"
+echo "figure final_quarter = $&final_quarter"
+echo "figure final_done = $&final_done"
+.endc
+.end
+}]
+close $channel
+
+# SIMULATION
+set figures [run_deck $deck [file join $work droop.log] \
+    {untrimmed_v high_v low_v rail_v final_code final_half final_quarter final_done}]
+
+# CHECKS
+if {[dict get $figures final_done] < 0.5 || [dict get $figures final_quarter] < 0.5} {
+    fail "the search had not ended with quarter on at 22.5 us"
+}
+if {abs([dict get $figures rail_v] - 1.62) > 1e-3} {
+    fail "the rail is not at 1.62 V when the offset is read"
+}
+
+puts [format "offset_untrimmed_mv = %.4f" [expr {[dict get $figures untrimmed_v] * 1e3}]]
+puts [format "offset_1v98_mv = %.4f" [expr {[dict get $figures high_v] * 1e3}]]
+puts [format "offset_1v62_mv = %.4f" [expr {[dict get $figures low_v] * 1e3}]]
+puts [format "droop_offset_mv = %.4f" [expr {abs([dict get $figures low_v]) * 1e3}]]
+puts [format "trim_code = %d" [expr {round([dict get $figures final_code])}]]
+puts [format "trim_half = %d" [expr {round([dict get $figures final_half])}]]
