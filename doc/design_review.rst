@@ -146,6 +146,33 @@ or says that it is still planned.
        ``vcmo`` moved less than 50 uV over 8 cycles with the common mode within
        1 mV, and the bench prints that cycle.
      - ``sfdr`` rows at every corner; own check ``switch_ron`` at ss_cold.
+   * - R16
+     - A gm1 replica driven by ``ibias`` times a poly resistor cannot hold a fixed
+       LSB window, because the resistor alone spreads by 1.41 over the corners.
+     - high
+     - The unit current stays on ``ibias``. The half cell is a sixth search step
+       and a quarter cell is switched on when the search ends, so the residual is
+       (1/4 + delta) LSB + 0.1 mV. The unit is 1.2/18, which follows the reference
+       fingers over the corners (span 22.2 mV at ss_cold, 29.5 mV at ff_hot).
+     - Own checks ``dac_span`` (every corner) and ``trim_supply_droop``;
+       ``offset`` rows.
+   * - R17
+     - A DAC unit off the OTA's bias net unbalances the output branches and moves
+       the output common mode by several mV.
+     - high
+     - The OTA's DAC leg (XMDA, XMDB) uses the same 1.2/18 unit on ``vbn``, and
+       every folding node draws exactly 16 units at any code, half and quarter
+       included.
+     - ``startup`` row; record start of ``sfdr``.
+   * - R18
+     - The 15 to 16 step of a binary array has a sigma of 18% of an LSB, which
+       breaks the residual budget.
+     - medium
+     - The upper four bits are 15 thermometer segments of two units. A 40-sample
+       DC run of the DAC currents gives delta at 3 sigma of 0.12 to 0.13 LSB at tt,
+       ss_cold and ff_hot (0.14 to 0.15 with the half and quarter shortfall).
+     - ``offset`` rows at tt. The 20-sample runs at ss_cold and ff_hot are not run
+       yet and are listed in ``signoff/pending``.
    * - R20
      - ``noise.sp`` and ``stability.sp`` tied DC paths to the bootstrap capacitor
        nets and read a capacitor instance inside the core. On the flat extracted

@@ -158,6 +158,21 @@ With the record waiting for the output common mode to be within 1 mV of ``vcmo``
 record in 2 of 5 samples (tt too), and one more started only at the last allowed
 cycle. The SC CMFB passes the sinks' current mismatch to the output common mode, which
 then sits up to several mV off ``vcmo`` in steady state (-4.6 mV in one sample at
-ss_cold, over 5 mV in another). The start criterion now judges settling: ``vcmi`` and
+ss_cold and over 5 mV in another, on an intermediate trim DAC). The start criterion now judges settling: ``vcmi`` and
 ``vcmo`` within 50 uV and the output common mode within 0.5 mV over 8 cycles, and the
 common mode within 20 mV of ``vcmo``, the start-up bound of the specification.
+
+Trim DAC span and decoder
+-------------------------
+Figures from ``signoff sim signoff/pilot_track.toml offset --corner tt --samples 0 -j 1``
+and ``signoff sim benches/trim_checks.toml dac_span --samples 0``.
+
+- The span spread 1.68 between ss_cold and ff_hot, because the 0.5 um unit shifts its
+  Vt over the corners 1.22 times as much as the 4 um reference fingers. A 1.2/18 unit
+  brings the spread to 1.33 (w = 1.0 sits on a model bin edge and was avoided).
+- A static CMOS decoder from five bits to 31 thermometer lines (214 devices) made the
+  offset bench take 147 s instead of 87 s at tt. A row and column decode with a
+  two-level steering tree (112 devices in the DAC) and a span read during the search's
+  wait brought it back.
+- Read at 4 us, the ``dac_span`` deck read the span 0.7% low at ss_cold, because the
+  references were still settling. It now reads at 8 us.

@@ -16,10 +16,11 @@ small successive-approximation search in SystemVerilog.
    cmfb (SC, refreshed in trk) → OTA output sinks     trim_dac → foldp, foldn     trim_sar ← cmp
 ```
 
-The work is at its first cut: every block is transistors and the whole circuit works at
-every corner, but the sampler core is not drawn yet, and the model, the logic's own
-benches and flow, and the datasheet are still to come. What is not met or not built is
-listed in `signoff/pending`, which CI prints.
+The sampler core (both bootstrapped switches and the four sampling capacitors) is drawn
+by a Magic script, passes DRC and LVS, and its extracted netlist stands in every bench
+of the whole circuit. The other four leaves are schematic with estimated wire loads.
+The model, the logic's own benches and flow, and the datasheet are still to come. What
+is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -68,45 +69,57 @@ track gm1.
 | `flip_switches` | `circuits/flip_switches.spice` | `botp botn sump sumn outp outn vcmi trk trke hld vdd vss` |
 | `ota` | `circuits/ota.spice` | `inp inn outp outn cmfb foldp foldn vbn ibias vdd vss` |
 | `cmfb` | `circuits/cmfb.spice` | `outp outn cmfb vcmi vbn trk hld vdd vss` |
-| `trim_dac` | `circuits/trim_dac.spice` | `foldp foldn trim4 trim3 trim2 trim1 trim0 half vbn vdd vss` |
-| `sample_hold` | `circuits/sample_hold.spice` | `inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half ibias vdd vss` |
-| `trim_sar` | `logic/trim_sar.sv` | `clk rst_n cmp trim[4:0] half cal_busy done` |
+| `trim_dac` | `circuits/trim_dac.spice` | `foldp foldn trim4 trim3 trim2 trim1 trim0 half quarter vbn vdd vss` |
+| `sample_hold` | `circuits/sample_hold.spice` | `inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias vdd vss` |
+| `trim_sar` | `logic/trim_sar.sv` | `clk rst_n cmp trim[4:0] half quarter cal_busy done` |
 
 The clocks come from the host: `trk` high from 0 to 530 ns, `trke` from 0 to 525 ns and
 `hld` from 540 to 990 ns of each 1 us cycle. The host samples the outputs and strobes
 its comparator at 989 ns. `ibias` takes 10 uA from the supply.
 
-`trim_sar` runs on the rising edge of `trk`. It waits 16 cycles at code 15 with `half`
-on, then decides each bit from the MSB down by a majority of `VOTES` held samples (15 in
-the product, one in the transistor bench, whose transients are noiseless), keeping a bit
-while the comparator reads at or below its threshold, and ends with `half` on. With 15
-votes the search ends on the 91st rising edge of `trk` after reset (about 91 us), against
-22 edges with one vote. An unknown `cmp` reads as 0.
+`trim_sar` runs on the rising edge of `trk`. Reset sets code 15 with `half` and
+`quarter` on, the balanced centre. After 16 cycles it turns `quarter` off, decides the
+five bits from the MSB down and then `half`, each by a majority of `VOTES` held samples
+(15 in the product, one in the transistor benches, whose transients are noiseless),
+keeping a bit while the comparator reads at or below its threshold. It then turns
+`quarter` on, which centres the residual on the threshold. With 15 votes the search ends
+on the 106th rising edge of `trk` after reset, against 22 edges with one vote. An
+unknown `cmp` reads as 0.
+
+The DAC unit is a 1.2/18 lvt device mirrored from `ibias`. The upper four bits are 15
+thermometer segments of two units, the LSB one unit, the half cell two units in series
+and the quarter cell four. Each folding node draws exactly 16 units at every code, and
+the OTA's DAC leg stands for them with the same unit.
 
 ## Use
 
-Two commands cover the work:
-
 - `make main` runs the whole circuit at the typical corner (the `function` bench).
-- `make test` builds the logic from source, runs the Tcl tests, then `signoff run` on
-  `signoff/pilot_track.toml`, then the own checks, which read the benches of that run.
+- `make test` builds the logic and the sampler core layout from source, runs the Tcl
+  tests, then `signoff run` on `signoff/sampler_core.toml` (DRC, LVS, extraction and the
+  switch on-resistance row) and on `signoff/pilot_track.toml`, then the own checks.
   CI (`.ci/run`) runs exactly this and prints `signoff/pending`.
-
-`make sim BENCH=noise CORNER=ff_hot` runs one bench at one corner while designing.
+- `make sim BENCH=noise CORNER=ff_hot` runs one bench at one corner while designing.
+- `make layout` writes `build/layout/sampler_core.gds`, and `make layout-picture`
+  redraws `doc/sampler_core_layout.png` from it.
+- `make crossings` runs `function`, `stability` and `startup` at the crossings of the
+  specification's ranges, outside CI (`doc/corners.rst`).
 
 The project needs these tools, all on this machine: `signoff` (the sign-off command),
 ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys with `read_slang`,
-and Tcl 8.6 with tcllib. `signoff` is the project's sign-off: only a run whose last line
-reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`.
+Magic and Netgen with the sky130A PDK under `$PDK_ROOT`, KLayout's Python module for the
+picture, and Tcl 8.6 with tcllib. `signoff` is the project's sign-off: only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file |
-| `benches/` | ngspice decks, the `offset` command bench, the spectrum, noise and stress code |
+| `benches/` | ngspice decks, the `offset` and droop command benches, the spectrum, noise and stress code |
 | `logic/` | `trim_sar.sv` and its d_cosim wrapper |
-| `signoff/` | `pilot_track.toml`, the locked limits, `pending` |
+| `layout/` | `sampler_core.tcl`, the Magic script of the sampler core |
+| `signoff/` | `pilot_track.toml`, `sampler_core.toml`, the locked limits, `pending` |
+| `crossings/` | the configuration of the passives-against-transistors corners |
 | `tests/` | Tcl tests of the spectrum, noise and stress code, own checks, planted faults |
-| `doc/` | design review, failures, CPU times |
+| `doc/` | design review, failures, CPU times, corner runs, layout picture |
