@@ -49,3 +49,11 @@ took 10 min of wall time and 68.6 min of CPU on 8 cores in the working tree, and
 now reads the ff_hot ``function`` run of ``signoff run`` instead of running its own,
 and ``make test`` then took 596 s in ``.ci/run`` on a fresh clone. A single run stays under
 4 min, well inside the 15 min bound.
+
+With the drawn core, the new trim DAC and the own checks of the DAC span, the supply
+droop and the switch resistances, ``.ci/run`` on a clean clone with an empty HOME took
+807 s for ``make test`` (13.5 min of wall time in all) and 72.6 min of user CPU on
+8 cores. The ``sampler_core`` configuration (DRC, LVS, extraction, its row at three
+corners and its fault) takes about 25 s of CPU. The own checks take about 5 min of CPU,
+most of it the ``dac_span`` deck at four corners and the droop bench. The ``sfdr``
+transient is now 90 us, since its record starts only once the references have settled.

@@ -24,42 +24,43 @@ is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-All figures are schematic (transistors with estimated wire and junction loads), from
-`signoff sim signoff/pilot_track.toml BENCH --corner CORNER` on the committed circuits.
-The full corner table of the last CI run is written by `signoff run` to
-`build/signoff/pilot_track/spec/table.md`.
+Figures are from the clean-clone run of `.ci/run` (`make test`) on the committed
+circuits, with `signoff run signoff/pilot_track.toml`. Every bench simulates the
+extracted sampler core (capacitance only) with the other four leaves schematic, which
+signoff's table and `values.csv` label "schematic" because not every leaf is drawn.
+The full corner table is written to `build/signoff/pilot_track/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| `function` held error, full-scale staircase | at most 5 mV | 0.164 | 0.151 | 0.220 | 0.199 | met, schematic |
-| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 85.2 | 70.5 | 72.2 | 99.6 | met on the schematic; the extracted core is to come |
-| `noise`, input-referred, at 85 C | at most 130 uV | 116.4 | 109.8 | 109.8 | 124.4 | met, schematic estimate from `.noise` |
-| `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0013 | 0.0007 | 0.0017 | 0.0005 | met on the schematic; the extracted core is to come |
-| `offset` after trim, 20 samples | at most 0.6 mV | 0.383 | | | | met, schematic |
-| `offset_range` before trim, 20 samples | at most 10 mV | 3.05 | | | | met, schematic |
-| `pm_hold` | at least 60 deg | 74.5 | 76.8 | 75.7 | 71.5 | met, schematic |
-| `pm_cm`, worse of hold and track | at least 50 deg | 84.7 | 75.8 | 81.3 | 85.7 | met, schematic |
-| `power` at 1 MS/s | at most 0.55 mW | 0.186 | | | | met, schematic |
-| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.27 | 0.34 | 0.39 | 0.05 | met, schematic |
-| `noise_stretch` | at most 110 uV | 116.4 | 109.8 | 109.8 | 124.4 | missed (stretch) |
-| `sfdr_stretch` at tt | at least 74 dB | 85.2 | | | | met on the schematic (stretch) |
+| `function` held error, full-scale staircase | at most 5 mV | 0.168 | 0.149 | 0.227 | 0.204 | met, extracted core |
+| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 106.1 | 101.0 | 93.0 | 110.2 | met, extracted core |
+| `noise`, input-referred, at 85 C | at most 130 uV | 102.4 | 96.9 | 96.9 | 109.1 | met, estimate from `.noise` |
+| `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0022 | 0.0014 | 0.0019 | 0.0008 | met, extracted core |
+| `offset` after trim, 20 samples | at most 0.6 mV | 0.287 | | | | met, extracted core |
+| `offset_range` before trim, 20 samples | at most 10 mV | 3.06 | | | | met, extracted core |
+| `pm_hold` | at least 60 deg | 78.3 | 80.1 | 79.3 | 75.9 | met, extracted core |
+| `pm_cm`, worse of hold and track | at least 50 deg | 86.3 | 79.0 | 83.7 | 87.0 | met, extracted core |
+| `power` at 1 MS/s | at most 0.55 mW | 0.200 | | | | met, extracted core |
+| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.18 | 0.18 | 0.19 | 0.06 | met, extracted core |
+| `noise_stretch` | at most 110 uV | 102.4 | 96.9 | 96.9 | 109.1 | met (stretch) |
+| `sfdr_stretch` at tt | at least 74 dB | 106.1 | | | | met, extracted core (stretch) |
 | `model_sndr`, `model_agree` | | | | | | model not built |
 | logic bench, reset test and flow rows | | | | | | not built |
 
-These come from the `signoff run` of `make test` on the committed tree. The offset rows
-run their mismatch samples at tt only. The noise bench takes the sampled part as the
-larger of its `.noise` result and 2kT/(beta Cs). At tt it gives a hold-phase part of
-100.4 uV (70% from the OTA, 24% from the switches, 0.6% flicker) and a sampled part of
-58.7 uV, with x = 2 Ron gm1 = 0.13 and beta = 0.956. The stability bench reads a
-differential loop gain of 74.9 dB and a GBW of 16.0 MHz at tt. The own stress check at
-ff_hot reads 2.016 V on a bootstrap logic inverter against 1.98 V (1.967 V on the
-boosted path), which is listed as unmet.
+`signoff run signoff/sampler_core.toml` passes on the drawn core (DRC, LVS, extraction,
+28,612 um2) with the bootstrapped switch on-resistance over 0.46 to 1.16 V at 67.4 ohm
+at tt, 68.7 ohm at ss_cold and 69.4 ohm at ff_hot (at most 150 ohm). Its planted
+fault, the main p-well tied to the switch output, is caught by LVS.
 
-Outside CI, the `power` and `offset` benches were also run at the other corners, the
-offset bench without mismatch. Power is 0.160 mW at ss_cold and ss_hot and 0.218 mW at
-ff_hot. The trim span from code 0 to code 31 is 14.9 mV at ss_cold and 25.1 mV at
-ff_hot, against 19.2 to 19.7 mV over the 20 samples at tt, because the DAC's unit current does not yet
-track gm1.
+The own checks of the same run read a DAC span from code 0 to code 31 of 25.3 mV at tt,
+22.2 mV at ss_cold, 26.9 mV at ss_hot and 29.5 mV at ff_hot, 0.283 mV left after an
+8 mV offset is trimmed at 1.98 V and the rail falls to 1.62 V, and S2, S3 and S4 at
+426, 725 and 5318 ohm at ss_cold. The stress check at ff_hot reads 2.0285 V against
+1.98 V (boosted path 1.969 V) and is listed as unmet. The noise bench gives x = 0.13 at
+tt with the switches at 14% and the OTA at 64% of the noise power. The 3 pF band limit
+per output that meets the noise stretch costs 3 pF of MIM per side over the first cut
+and lowers the GBW from 16.0 to 12.0 MHz at tt, with settling still two orders inside
+its row. Runs outside CI are in `doc/corners.rst`.
 
 ## Blocks
 
