@@ -36,13 +36,6 @@ Bcode1 code1 0 V = v(vdd) * (v(override) > 0.5 ? v(fixed) : v(sar1))
 Bcode0 code0 0 V = v(vdd) * (v(override) > 0.5 ? v(fixed) : v(sar0))
 Bcodeh codeh 0 V = v(vdd) * (v(override) > 0.5 ? 0 : v(sarhalf))
 Bcodeq codeq 0 V = v(vdd) * (v(override) > 0.5 ? 0 : v(sarquarter))
-Rtrim4 code4 trim4 50
-Rtrim3 code3 trim3 50
-Rtrim2 code2 trim2 50
-Rtrim1 code1 trim1 50
-Rtrim0 code0 trim0 50
-Rhalf codeh half 50
-Rquarter codeq quarter 50
 
 .options reltol=1e-5
 .control

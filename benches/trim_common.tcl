@@ -47,6 +47,15 @@ Asearch [cmp reset_d trk_d] [done busy quarter_d half_d t4 t3 t2 t1 t0] trim_sea
 .model trim_search d_cosim simulation="ivlng" sim_args=["@VVP@"]
 Alogic_out [t4 t3 t2 t1 t0 half_d quarter_d done] [sar4 sar3 sar2 sar1 sar0 sarhalf sarquarter sardone] logic_output
 .model logic_output dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+
+* TRIM LINES FROM THE CODE DRIVERS (code4 to codeq) THROUGH 50 OHM
+Rtrim4 code4 trim4 50
+Rtrim3 code3 trim3 50
+Rtrim2 code2 trim2 50
+Rtrim1 code1 trim1 50
+Rtrim0 code0 trim0 50
+Rhalf codeh half 50
+Rquarter codeq quarter 50
 }]
 }
 
