@@ -50,15 +50,58 @@ The stress figure of the ``function`` post script at ff_hot with high passives i
 
 Mismatch off the typical corner
 -------------------------------
-``signoff sim signoff/pilot_track.toml sfdr --corner tt --samples 5`` and the same at
-ss_cold were run with an intermediate trim DAC (the OTA's DAC leg had already been
-changed, the search not yet). Every sample that wrote a record read above 100 dB with
-HD3 (bin 29) largest: 105.7 to 106.1 dB at tt and 100.6 to 101.0 dB at ss_cold. One
-sample at each corner wrote no record, because the record then waited for the output
-common mode to be within 5 mV of ``vcmo`` (``doc/failures.rst``). The bench has been
-changed since and these runs are to be repeated on the final DAC.
+The ``offset`` bench was run with its 20 fixed-seed samples at the slow cold and the
+fast hot corner, and ``sfdr`` with 5 samples at tt and ss_cold, on the committed
+circuits (extracted sampler core, segmented trim DAC, six-step search):
 
-The trim DAC's own runs with mismatch, one command each with ``--samples 3 -j 1``,
-read trimmed offsets of 0.082 to 0.243 mV at tt, up to 0.252 mV at ss_cold and up to
-0.273 mV at ff_hot. The 20-sample ``offset`` runs at ss_cold and ff_hot are not run
-yet and are listed in ``signoff/pending``.
+- ``signoff sim signoff/pilot_track.toml offset --corner ss_cold,ff_hot -j 8``
+  (10 min of wall time, 76 min of CPU)
+- ``signoff sim signoff/pilot_track.toml sfdr --corner tt,ss_cold --samples 5 -j 8``
+  (11 min of wall time, 67 min of CPU)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trimmed offset (at most 0.6 mV)
+     - Untrimmed offset (inside the span)
+     - Span, code 0 to 31
+     - Final codes
+   * - ss_cold, 20 samples
+     - 0.015 to 0.265 mV
+     - -3.02 to +2.34 mV
+     - 22.03 to 22.33 mV
+     - 12 to 20
+   * - ff_hot, 20 samples
+     - 0.008 to 0.300 mV
+     - -3.12 to +2.35 mV
+     - 29.34 to 29.68 mV
+     - 13 to 19
+
+Every trimmed offset is at most half the limit, and the largest untrimmed offset is
+less than a third of the smallest half span (11.0 mV at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SFDR
+     - SNDR
+     - Largest spur
+     - Record start
+   * - tt, 5 samples
+     - 105.7 to 106.7 dB
+     - 105.5 to 106.2 dB
+     - bin 29 (HD3)
+     - cycle 19 to 20
+   * - ss_cold, 5 samples
+     - 100.6 to 102.1 dB
+     - 100.3 to 101.7 dB
+     - bin 29 (HD3)
+     - cycle 19 to 20
+
+Every sample wrote a record. The output common mode at the start of the record ranged
+from -5.9 to +2.1 mV against ``vcmo`` over the samples, inside the 20 mV that the
+record start allows. Mismatch moves SFDR by about 1 dB around the nominal figure
+(106.1 dB at tt, 101.0 dB at ss_cold), so the specification's 68 dB keeps its margin
+under mismatch at both corners.
