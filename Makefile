@@ -5,7 +5,7 @@ CORNER  ?= tt
 
 LOGIC_SOURCES := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
-.PHONY: all main logic layout layout-picture test-tcl check signoff test sim crossings clean
+.PHONY: all main logic layout layout-picture test-tcl check signoff test sim crossings flow sweeps sweep-frequency-model spectrum-data plots clean
 
 all: test
 
@@ -72,3 +72,31 @@ crossings: layout
 	  $(SIGNOFF) sim crossings/passives.toml $$bench --corner ss_cold_low_rc,ff_hot_high_rc > build/crossings/$$bench.passives.log 2>&1; \
 	done; \
 	grep -h -E '^(row|[a-z_]+ (ss|ff))' build/crossings/*.log
+
+# LOGIC FLOW
+# The stock OpenROAD flow on trim_sar, as CI runs it in signoff run
+flow:
+	$(SIGNOFF) sim $(CONFIG) trim_flow --corner tt
+
+# SWEEPS
+# Outside CI. The model's frequency sweep makes its own block runs at tt.
+include sweeps/sweeps.mk
+
+sweep-frequency-model: layout
+	@mkdir -p build/sweeps
+	$(SWEEP_RUN) model/sweep.toml model_sweep --corner tt --out build/sweeps/runs/model > build/sweeps/frequency_model.log 2>&1; \
+	status=$$?; tail -3 build/sweeps/frequency_model.log; \
+	cp build/sweeps/runs/model/spec/model_sweep/tt/model_frequency.dat build/sweeps/frequency_model.txt && exit $$status
+
+sweeps: sweep-x sweep-frequency-model sweep-frequency-transistors sweep-supply
+
+# DATASHEET PLOTS
+# From the tables in doc/data, which the sweep targets and spectrum-data write
+AGREE_RUN := build/signoff/pilot_track.sim.model_agree/spec/model_agree/tt
+
+spectrum-data:
+	$(SIGNOFF) sim $(CONFIG) model_agree --corner tt
+	tclsh doc/plots/spectrum_data.tcl $(AGREE_RUN)/held.dat $(AGREE_RUN)/model_record.dat doc/data/spectrum_tt.dat
+
+plots:
+	for script in doc/plots/*.gp; do gnuplot $$script || exit 1; done

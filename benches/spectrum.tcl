@@ -1,7 +1,7 @@
 # Coherent single-tone spectrum of a held-sample record
 
 namespace eval ::spectrum {
-    namespace export analyse read_record
+    namespace export analyse bins read_record
 }
 
 # In-place iterative radix-2 FFT of parallel lists of real and imaginary parts
@@ -74,6 +74,40 @@ proc ::spectrum::read_record {path} {
     return $record
 }
 
+# One-sided power of each bin from 1 to length/2 of a coherent record, as a dict,
+# in the record's units squared. DC is left out and Nyquist counted once.
+proc ::spectrum::bins {record length} {
+    if {[llength $record] != $length || $length < 2 || ($length & ($length - 1)) != 0} {
+        error "record holds [llength $record] samples, expected a power of two $length"
+    }
+    set re {}
+    set im {}
+    foreach value $record {
+        if {![string is double -strict $value]} {
+            error "record value is not numeric: $value"
+        }
+        if {[catch {expr {double($value)}} value] || abs($value) > 1e300} {
+            error "record value is not finite: $value"
+        }
+        lappend re $value
+        lappend im 0.0
+    }
+
+    lassign [fft $re $im] re im
+
+    set half [expr {$length / 2}]
+    set power [dict create]
+    for {set k 1} {$k <= $half} {incr k} {
+        set p [expr {[lindex $re $k] ** 2 + [lindex $im $k] ** 2}]
+        if {$k < $half} {
+            set p [expr {2.0 * $p}]
+        }
+        dict set power $k [expr {$p / double($length) ** 2}]
+    }
+
+    return $power
+}
+
 # Returns a dict with fund_bin, fund_db (power of the tone in dB of the record's
 # units), spur_bin, sfdr_db and sndr_db. The record must hold exactly length
 # samples, length a power of two, with the tone on tone_bin.
@@ -92,31 +126,7 @@ proc ::spectrum::analyse {record length tone_bin} {
         error "tone bin $tone_bin is outside 1 to [expr {$length / 2 - 1}]"
     }
 
-    set re {}
-    set im {}
-    foreach value $record {
-        if {![string is double -strict $value]} {
-            error "record value is not numeric: $value"
-        }
-        if {[catch {expr {double($value)}} value] || abs($value) > 1e300} {
-            error "record value is not finite: $value"
-        }
-        lappend re $value
-        lappend im 0.0
-    }
-
-    lassign [fft $re $im] re im
-
-    # One-sided power, DC left out, Nyquist counted once
-    set half [expr {$length / 2}]
-    set power [dict create]
-    for {set k 1} {$k <= $half} {incr k} {
-        set p [expr {[lindex $re $k] ** 2 + [lindex $im $k] ** 2}]
-        if {$k < $half} {
-            set p [expr {2.0 * $p}]
-        }
-        dict set power $k [expr {$p / double($length) ** 2}]
-    }
+    set power [bins $record $length]
 
     set peak_bin 1
     dict for {k p} $power {

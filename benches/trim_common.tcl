@@ -1,15 +1,4 @@
-proc fail {message} {
-    puts stderr "$::bench: $message"
-    exit 1
-}
-
-proc require_environment {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            fail "$name is not set"
-        }
-    }
-}
+source [file join [file dirname [info script]] deck_run.tcl]
 
 # Compiles trim_sar with its d_cosim wrapper into the run folder
 proc build_search {root work} {
@@ -57,33 +46,4 @@ Rtrim0 code0 trim0 50
 Rhalf codeh half 50
 Rquarter codeq quarter 50
 }]
-}
-
-# Runs ngspice on a deck and returns its "figure NAME = VALUE" lines as a dict.
-# Every name in names must be there and numeric.
-proc run_deck {deck log names} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed, see $log: $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{failed!} {[Ee]rror}} {
-        if {[regexp -line "^.*$pattern.*\$" $text line]} {
-            fail "ngspice reported: $line"
-        }
-    }
-    set figures [dict create]
-    foreach {match name value} [regexp -all -inline -line {^figure (\w+) = (\S+)\s*$} $text] {
-        if {![string is double -strict $value]} {
-            fail "figure $name is not numeric: $value"
-        }
-        dict set figures $name $value
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            fail "no figure $name in $log"
-        }
-    }
-    return $figures
 }

@@ -171,8 +171,8 @@ or says that it is still planned.
      - The upper four bits are 15 thermometer segments of two units. A 40-sample
        DC run of the DAC currents gives delta at 3 sigma of 0.12 to 0.13 LSB at tt,
        ss_cold and ff_hot (0.14 to 0.15 with the half and quarter shortfall).
-     - ``offset`` rows at tt. The 20-sample runs at ss_cold and ff_hot are not run
-       yet and are listed in ``signoff/pending``.
+     - ``offset`` rows at tt; 20-sample ``offset`` runs at ss_cold and ff_hot
+       (``doc/corners.rst``); the mismatch cases of ``trim_logic``.
    * - R20
      - ``noise.sp`` and ``stability.sp`` tied DC paths to the bootstrap capacitor
        nets and read a capacitor instance inside the core. On the flat extracted

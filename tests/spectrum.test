@@ -134,4 +134,23 @@ test read-file {wrdata layout, blank lines skipped} -setup {
     removeFile record.txt
 } -result {-3.0e-03 9.7e-02}
 
+# BIN POWERS
+test bins-tone-and-spur {tone and a -40 dBc spur at their bins, the rest empty} -body {
+    set power [spectrum::bins [synth 64 5 0.7 [list [list 11 [dbc 0.7 -40] 0.2]]] 64]
+    list [dict size $power] [near [dict get $power 5] [expr {0.7 ** 2 / 2}] 1e-12] \
+        [near [dict get $power 11] [expr {(0.007) ** 2 / 2}] 1e-12] [expr {[dict get $power 12] < 1e-20}]
+} -result {32 1 1 1}
+
+test bins-nyquist-once {a tone on the Nyquist bin is counted once} -body {
+    set record {}
+    for {set n 0} {$n < 8} {incr n} {
+        lappend record [expr {$n % 2 ? -0.5 : 0.5}]
+    }
+    near [dict get [spectrum::bins $record 8] 4] 0.25 1e-12
+} -result 1
+
+test bins-short-record {a record shorter than its length fails} -body {
+    spectrum::bins [lrange [synth 64 5 0.7 {}] 0 62] 64
+} -returnCodes error -match glob -result {*holds 63 samples*}
+
 cleanupTests
