@@ -40,3 +40,14 @@ proc run_deck {deck log names {prefix "figure "}} {
     }
     return $figures
 }
+
+# Runs ngspice on a deck from the given folder, where the deck writes its files
+proc run_deck_in {folder deck log what} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$status} {
+        fail "$what failed, see $log: $message"
+    }
+}

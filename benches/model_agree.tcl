@@ -26,13 +26,7 @@ puts $channel [string map [list "include circuits/" "include $root/circuits/" "i
     [join [lrange $lines 1 end] \n]]
 close $channel
 
-set here [pwd]
-cd $work
-set status [catch {exec ngspice -b $deck > [file join $work sfdr.log] 2>@1} message]
-cd $here
-if {$status} {
-    fail "sfdr run failed, see $work/sfdr.log: $message"
-}
+run_deck_in $work $deck [file join $work sfdr.log] "sfdr run"
 set channel [open [file join $work sfdr.log] r]
 set log [read $channel]
 close $channel

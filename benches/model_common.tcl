@@ -198,13 +198,7 @@ proc ::model::noise_85 {root work} {
     puts $channel "model noise: the noise deck at 85 C\n.include $header_85\n.include $::env(SIGNOFF_NETLIST)\n$body"
     close $channel
 
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck > [file join $folder noise.log] 2>@1} message]
-    cd $here
-    if {$status} {
-        fail "noise run failed, see $folder/noise.log: $message"
-    }
+    run_deck_in $folder $deck [file join $folder noise.log] "noise run"
     set facts [dict create]
     dict for {name value} [noise_budget::read_values [file join $folder noise_facts.txt]] {
         dict set facts [lindex [split $name .] end] $value

@@ -9,8 +9,8 @@ outside CI with a copy of the deck whose source resistors were silent, the track
 ``.noise`` result fell from 51.5 to 47.4 uV, 0.81 of 2kT/(beta Cs), a
 smaller loss than the review's case because S2 (3.2 kohm) dominates the track
 resistance here. The plan was read
-once more after the first circuit, which added R15 to R20. R19 concerns the model
-and comes with it. The last column names the test or run that covers each finding,
+once more after the first circuit, which added R15 to R20, and R21 to R23 came
+from the model, logic and sweep runs. The last column names the test or run that covers each finding,
 or says that it is still planned.
 
 .. list-table::
@@ -185,3 +185,43 @@ or says that it is still planned.
        open. Each bench fails when the bootstrap capacitors do not hold VDD in
        hold, which is what a missing net shows.
      - ``noise``, ``pm_hold`` and ``pm_cm`` rows on the extracted core.
+   * - R19
+     - The model's own noise sets its 64-sample SFDR. With 116 uV of noise each bin
+       of a 64-sample record sits near -88 dBc and the largest of 30 near -82 dBc,
+       against a noiseless transistor record of 85 dB or more.
+     - high
+     - ``model_agree`` runs the model with its noise generator off, prints the bin
+       of each largest spur and the largest sample difference. Both records put
+       HD3 (bin 29) largest at tt, 106.1 dB against 107.0 dB.
+     - ``model_agree`` row.
+   * - R21
+     - With a unit sigma of 3.2%, a major step of the segmented DAC switches two
+       units on and one unit and the half cell off, so its error has a sigma near
+       5.7% of an LSB and reaches about 0.17 LSB at 3 sigma, above the 0.15 LSB
+       of the Trim DAC plan. One seed of six reads 0.177 LSB over every half-LSB
+       step of the search.
+     - low
+     - None needed. The residual bound with that delta is (0.25 + 0.18) LSB
+       + 0.1 mV, 0.51 mV at the ff_hot LSB of 0.95 mV, inside 0.6 mV. The
+       mismatch cases of ``trim_logic`` read 0.30 mV at most.
+     - ``logic_bench`` row (six seeds); ``offset`` rows.
+   * - R22
+     - The plan gives the hold time constant as (2 Ron + 1/gm1) C over x. The
+       loop is compensated by its output load, so S3 only adds a pole near
+       150 MHz and the time constant stays at 14.3 to 15.0 ns for x from 0.05 to
+       2.3.
+     - low
+     - None in the circuit. The datasheet reports the measured curve, and x was
+       chosen on noise (102.4 uV at x = 0.13 against 100.7 uV at 0.05).
+     - ``make sweep-x`` (``doc/sweeps.rst``).
+   * - R23
+     - The ``sfdr`` record start allows the output common mode 0.5 mV over 8
+       cycles. The tone itself moves it by up to 0.9 mV late in the window at
+       1.62 V, and at bins 3 and 15 the start was never reached. The records of
+       the row start at cycles 19 to 20 today, while that motion is under 0.5 mV.
+     - medium
+     - Not changed in the row's deck. The tone-bin variant of the sweep allows
+       2 mV. A criterion that ignores the tone's own common-mode pattern is
+       still to be written.
+     - ``sfdr`` rows (record start printed); ``make sweep-frequency-transistors``.
+

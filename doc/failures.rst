@@ -176,3 +176,34 @@ and ``signoff sim benches/trim_checks.toml dac_span --samples 0``.
   wait brought it back.
 - Read at 4 us, the ``dac_span`` deck read the span 0.7% low at ss_cold, because the
   references were still settling. It now reads at 8 us.
+
+Model record written under the wrong name
+-----------------------------------------
+The model's record file took its name from a loop variable that the parameter loop
+had reused, so every record was written as ``noise_seed.dat``. Each record was read
+right after its run, so no figure was wrong, but the ``model_agree`` record could not
+be found for the datasheet spectrum. The loop now has its own variable.
+
+Trim flow routing at 50% utilisation
+------------------------------------
+``signoff sim signoff/pilot_track.toml trim_flow --corner tt`` at 50% core
+utilisation took 21 detailed-routing iterations over one met3 spacing violation
+(137 s for the route step). At 40% it routes clean in 3 iterations.
+
+Misnamed clock in the flow's SDC
+--------------------------------
+With the clock named ``trk`` in the SDC, which matches no port, the flow finished
+and the setup slack rose from 3.32 to 9.09 ns, because the ``cmp`` input delay lost
+its clock. The flow bench now fails on any STA or check_setup warning in the stage
+logs. A missing input delay on ``rst_n`` gave such a warning and was added.
+
+Baseline and tone records that never start
+------------------------------------------
+In ``make sweep-supply`` the transmission-gate baseline wrote a figure at only 4 of
+10 points, because its ``vcmi`` carries a 32-cycle pattern of 56 to 357 uV (the
+tone's second harmonic aliased to bin 2) against the 50 uV of the record start. In
+``make sweep-frequency-transistors`` bins 3 and 15 wrote no record at first, because
+the tone moves the held common mode by 0.9 to 1.45 mV over 8 cycles. The tone deck
+now allows 2 mV. The baseline figure at 1.62 V came from a copy that allows ``vcmi``
+500 uV (58.8 dB). The other baseline points are recorded as missing.
+

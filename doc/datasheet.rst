@@ -1,0 +1,240 @@
+pilot-track datasheet
+=====================
+
+pilot-track is a fully differential bootstrapped sample-and-hold for a 12-bit, 1 MS/s
+multiplexed ADC, on SKY130 with 1.8 V devices. Each input charges a 3 pF MIM sampling
+capacitor through a constant-Vgs switch, a deep n-well nfet_01v8_lvt with its body on
+its source. The bottom plates are released first, and in hold the capacitors are
+flipped around a folded-cascode OTA, so the held output equals the sampled input with
+no capacitor ratio in the gain. A switched-capacitor CMFB sets the output common mode.
+A 5-bit current DAC with a half and a quarter cell in the OTA's folding nodes trims
+the offset, set at power-up by ``trim_sar`` with the inputs shorted.
+
+The sampler core (both switches and the four sampling capacitors, 2x2 common-centroid)
+is drawn in Magic and its extracted netlist is used in every transistor figure below.
+The OTA, switches, CMFB and DAC are schematic with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``inp``, ``inn``
+     - in
+     - differential input, 1.4 Vpp around VDD/2, from a 500 ohm source
+   * - ``outp``, ``outn``
+     - out
+     - held output, valid at 989 ns of each cycle, into 2 pF per side
+   * - ``trk``, ``trke``, ``hld``
+     - in
+     - track 0 to 530 ns, early track 0 to 525 ns, hold 540 to 990 ns of each 1 us
+       cycle
+   * - ``trim4`` to ``trim0``, ``half``, ``quarter``
+     - in
+     - trim code from ``trim_sar``
+   * - ``ibias``
+     - in
+     - 10 uA bias current drawn from VDD
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+
+``trim_sar`` has ``clk`` (rising edge of ``trk``), ``rst_n``, ``cmp`` (the host
+comparator's decision, 1 when the held output is above its threshold) as inputs and
+``trim[4:0]``, ``half``, ``quarter``, ``cal_busy`` and ``done`` as outputs.
+
+Electrical characteristics
+--------------------------
+The figures come from the clean-clone CI run of ``make test`` (``signoff run`` on
+``signoff/pilot_track.toml`` and ``signoff/sampler_core.toml``, and the own checks) at
+the specification's corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
+(1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Typical is tt, and minimum and maximum are
+taken over the four corners. "Extracted" means the drawn sampler core with the other
+leaves schematic, which signoff's own table labels "schematic". Noise at every corner
+is at 85 C and is an estimate from ``.noise``, since ngspice has no periodic noise
+analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 7 36
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - SFDR, 1.4 Vpp differential, 484.4 kHz at 1 MS/s
+     - 93.0
+     - 106.1
+     - 110.2
+     - dB
+     - extracted, ``sfdr`` (worst at ss_hot)
+   * - SFDR under mismatch, 5 samples, tt and ss_cold
+     - 100.6
+     - 105.7 to 106.7
+     - 106.7
+     - dB
+     - extracted, outside CI
+   * - SNDR with the 85 C noise, 4096 samples, 484.1 kHz
+     - 73.2
+     - 73.8
+     - 74.2
+     - dB
+     - model, ``model`` (worst at ff_hot)
+   * - Model SFDR against transistors, same 64 samples
+     -
+     - 0.89
+     -
+     - dB
+     - model and extracted, ``model_agree``
+   * - Input-referred noise, differential, at 85 C
+     - 96.9
+     - 102.4
+     - 109.1
+     - uV rms
+     - extracted, estimate from ``.noise``, ``noise``
+   * - Settling error 450 ns into hold after a 1.4 V step
+     - 0.0008
+     - 0.0022
+     - 0.0022
+     - mV
+     - extracted, ``settle``
+   * - Held error over a full-scale staircase
+     - 0.149
+     - 0.168
+     - 0.227
+     - mV
+     - extracted, ``function``
+   * - Offset after trim, worst of 20 samples
+     - 0.265
+     - 0.287
+     - 0.300
+     - mV
+     - extracted, ``offset`` at tt, and at ss_cold and ff_hot outside CI
+   * - Offset before trim, worst of 20 samples
+     - 3.02
+     - 3.06
+     - 3.12
+     - mV
+     - extracted, ``offset_range``, as above
+   * - Trim span, code 0 to 31
+     - 22.2
+     - 25.3
+     - 29.5
+     - mV
+     - extracted, own check ``dac_span``
+   * - Offset left after a trim at 1.98 V and a fall to 1.62 V
+     -
+     - 0.283
+     -
+     - mV
+     - extracted, own check ``trim_supply_droop`` (tt)
+   * - Phase margin, hold loop
+     - 75.9
+     - 78.3
+     - 80.1
+     - deg
+     - extracted, ``stability``
+   * - Phase margin, common-mode loop
+     - 79.0
+     - 86.3
+     - 87.0
+     - deg
+     - extracted, ``stability``
+   * - Power at 1 MS/s, bias included
+     -
+     - 0.200
+     -
+     - mW
+     - extracted, ``power`` (tt)
+   * - Output common mode 10 us after a cold start
+     - 0.06
+     - 0.18
+     - 0.19
+     - mV from its reference
+     - extracted, ``startup``
+   * - Bootstrapped switch on-resistance, 0.46 to 1.16 V
+     -
+     - 67.4
+     - 69.4
+     - ohm
+     - extracted, ``signoff/sampler_core.toml`` (tt, ss_cold, ff_hot)
+   * - Trim time from reset
+     -
+     - 106
+     -
+     - cycles of ``trk``
+     - RTL, ``trim_logic``
+   * - ``trim_sar`` worst setup and hold slack, 5% derate
+     - 
+     - 3.32, 0.24
+     -
+     - ns
+     - routed, ``trim_flow`` (slow and fast corners)
+   * - Sampler core area
+     -
+     - 28,612
+     -
+     - um2
+     - drawn, ``signoff/sampler_core.toml``
+
+Not met: the stress check at ff_hot reads 2.0285 V across one inverter of the
+bootstrap logic against the 1.98 V rating (``signoff/pending``).
+
+Switch and OTA noise, and the choice of x
+-----------------------------------------
+The hold-loop noise and the settling time constant depend on x = 2 Ron gm1, with Ron
+the S3 switch in series with Cs in hold. ``make sweep-x`` sweeps S3 from 36 to 0.9 um
+(``doc/sweeps.rst``): the noise at 85 C rises from 100.7 uV at x = 0.05 to 112.1 uV at
+x = 2.3, while the hold time constant stays at 14.3 to 15.0 ns, because the OTA is
+compensated by its output load and S3 only adds a pole near 150 MHz. We chose
+x = 0.13 (S3 nfet 14 um, pfet 28 um), where the noise is 102.4 uV at tt and the phase
+margin 78.3 deg. From ``.noise`` at tt and 85 C, the switches give 14% of the noise
+power, the OTA 65%, and the 500 ohm sources 19%. The sampled part is 57.4 uV
+(2kT/(beta Cs) with beta = 0.959) and the hold part 84.3 uV.
+
+.. image:: datasheet_noise_x.png
+
+Trim procedure and timing
+-------------------------
+With the inputs shorted, reset ``trim_sar`` (``rst_n`` low), then give it ``trk``.
+Reset sets code 15 with ``half`` and ``quarter`` on, the centre of the DAC. After 16
+cycles for the references to settle, ``quarter`` goes off and the search decides
+``trim[4]`` to ``trim[0]`` and then ``half``, each by a majority of 15 held samples,
+clearing a bit when the comparator reads above its threshold. ``quarter`` then goes on
+again, which centres the residual on the threshold. ``done`` rises and ``cal_busy``
+falls on the 106th rising edge of ``trk`` after reset (106 us at 1 MS/s), and the code
+is kept until the next reset. An unknown ``cmp`` counts as 0. The residual is
+(1/4 + delta) LSB plus the comparator's threshold error, with delta the step error of
+the DAC at the code found. A code trimmed at 1.98 V holds when the supply falls to
+1.62 V (0.283 mV left, own check ``trim_supply_droop``).
+
+Curves
+------
+SFDR and SNDR over input frequency at tt: the model with and without the 85 C noise
+(``make sweep-frequency-model``) and the transistors at three bins
+(``make sweep-frequency-transistors``).
+
+.. image:: datasheet_frequency.png
+
+SFDR over supply at tt and ss (27 C) against a transmission-gate sampler of the same
+Cs (``make sweep-supply``). pilot-track falls from 112.5 to 97.9 dB at tt over the
+range. The transmission gate reads 80.7 dB at 1.98 V and 70.2 dB at 1.8 V at tt, and
+58.8 dB at 1.62 V with a relaxed record start. Its other points wrote no record,
+because its ``vcmi`` moves with the tone (``doc/sweeps.rst``).
+
+.. image:: datasheet_supply.png
+
+Held spectrum at tt, 64 samples of a 484.4 kHz tone, transistors with the extracted
+core and the model with its noise off (``model_agree`` run).
+
+.. image:: datasheet_spectrum.png
+
+The drawn sampler core.
+
+.. image:: sampler_core_layout.png

@@ -19,13 +19,15 @@ small successive-approximation search in SystemVerilog.
 The sampler core (both bootstrapped switches and the four sampling capacitors) is drawn
 by a Magic script, passes DRC and LVS, and its extracted netlist stands in every bench
 of the whole circuit. The other four leaves are schematic with estimated wire loads.
-The model, the logic's own benches and flow, and the datasheet are still to come. What
-is not met or not built is listed in `signoff/pending`, which CI prints.
+A real-number SystemVerilog model takes its parameters from block runs at each corner,
+and `trim_sar` has a self-checking testbench around it and goes through the stock
+OpenROAD flow. The datasheet is `doc/datasheet.rst`. What is not met or not built is
+listed in `signoff/pending`, which CI prints.
 
 ## Results
 
 Figures are from the clean-clone run of `.ci/run` (`make test`) on the committed
-circuits, with `signoff run signoff/pilot_track.toml`. Every bench simulates the
+circuits, with `signoff run signoff/pilot_track.toml`, which ends in SIGNOFF PASS. Every bench simulates the
 extracted sampler core (capacitance only) with the other four leaves schematic, which
 signoff's table and `values.csv` label "schematic" because not every leaf is drawn.
 The full corner table is written to `build/signoff/pilot_track/spec/table.md`.
@@ -44,8 +46,11 @@ The full corner table is written to `build/signoff/pilot_track/spec/table.md`.
 | `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.18 | 0.18 | 0.19 | 0.06 | met, extracted core |
 | `noise_stretch` | at most 110 uV | 102.4 | 96.9 | 96.9 | 109.1 | met (stretch) |
 | `sfdr_stretch` at tt | at least 74 dB | 106.1 | | | | met, extracted core (stretch) |
-| `model_sndr`, `model_agree` | | | | | | model not built |
-| logic bench, reset test and flow rows | | | | | | not built |
+| `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.8 | 74.2 | 74.2 | 73.2 | met, model |
+| `model_agree`, SFDR difference at tt | at most 3 dB | 0.89 | | | | met, model against extracted core |
+| `logic_bench` failures, `logic_reset` unknown outputs | 0, 0 | 0, 0 | | | | met, RTL in Icarus |
+| `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | 3.321, 0.238 | | | | met, routed, slow and fast corners |
+| `flow_violations` | 0 | 0 | | | | met, routed |
 
 `signoff run signoff/sampler_core.toml` passes on the drawn core (DRC, LVS, extraction,
 28,612 um2) with the bootstrapped switch on-resistance over 0.46 to 1.16 V at 67.4 ohm
@@ -104,11 +109,17 @@ the OTA's DAC leg stands for them with the same unit.
   redraws `doc/sampler_core_layout.png` from it.
 - `make crossings` runs `function`, `stability` and `startup` at the crossings of the
   specification's ranges, outside CI (`doc/corners.rst`).
+- `make flow` runs the stock OpenROAD flow on `trim_sar` (the `trim_flow` bench).
+- `make sweeps` runs the sweeps outside CI: `sweep-x`, `sweep-frequency-model`,
+  `sweep-frequency-transistors` and `sweep-supply` (`doc/sweeps.rst`, `doc/model.rst`).
+  `make spectrum-data` and `make plots` redraw the datasheet's plots from `doc/data/`.
 
 The project needs these tools, all on this machine: `signoff` (the sign-off command),
 ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Yosys with `read_slang`,
-Magic and Netgen with the sky130A PDK under `$PDK_ROOT`, KLayout's Python module for the
-picture, and Tcl 8.6 with tcllib. `signoff` is the project's sign-off: only a run whose
+Magic and Netgen with the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts in
+`$FLOW_HOME` with OpenROAD and KLayout, KLayout's Python module for the layout picture,
+Tcl 8.6 with tcllib, and gnuplot (Debian's `gnuplot-nox`) for the datasheet plots,
+which CI does not redraw. `signoff` is the project's sign-off: only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`.
 
@@ -117,10 +128,13 @@ failed is listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file |
-| `benches/` | ngspice decks, the `offset` and droop command benches, the spectrum, noise and stress code |
+| `benches/` | ngspice decks, the command benches (`offset`, droop, `model`, `model_agree`, `trim_logic`, `trim_flow`), the spectrum, noise and stress code |
 | `logic/` | `trim_sar.sv` and its d_cosim wrapper |
+| `model/` | `sample_hold.sv`, the real-number model, and the configuration of its frequency sweep |
+| `flow/` | the OpenROAD-flow-scripts configuration and SDC of `trim_sar` |
+| `sweeps/` | the transistor sweeps outside CI and the transmission-gate baseline |
 | `layout/` | `sampler_core.tcl`, the Magic script of the sampler core |
 | `signoff/` | `pilot_track.toml`, `sampler_core.toml`, the locked limits, `pending` |
 | `crossings/` | the configuration of the passives-against-transistors corners |
-| `tests/` | Tcl tests of the spectrum, noise and stress code, own checks, planted faults |
-| `doc/` | design review, failures, CPU times, corner runs, layout picture |
+| `tests/` | Tcl tests of the spectrum, noise and stress code, own checks, test cases, planted faults |
+| `doc/` | datasheet, model, sweeps, design review, failures, CPU times, corner runs, plots and their scripts |
