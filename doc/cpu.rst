@@ -40,6 +40,20 @@ everywhere, which ngspice also takes as its largest internal step.
    * - ``offset``
      - 27 us transient with Icarus, one mismatch sample
      - about 68 s (20 samples: 22.6 min)
+   * - ``model``
+     - 77 us block transient at reltol 1e-4, the noise deck at 85 C, a 4096-sample
+       model record in Icarus
+     - 174 s
+   * - ``model_agree``
+     - the same blocks at reltol 1e-5, the 90 us ``sfdr`` transient, a 64-sample
+       model record
+     - 546 s
+   * - ``trim_logic``
+     - 11 Icarus runs of the search around the model
+     - about 6 s
+   * - ``trim_flow``
+     - the stock OpenROAD flow on ``trim_sar``, two threads
+     - 113 s (user and system)
 
 The whole ``make test`` (logic build, Tcl tests, a separate ff_hot ``function`` run
 for the own check, and ``signoff run`` with its four corners, 20 offset samples and the
@@ -57,3 +71,16 @@ droop and the switch resistances, ``.ci/run`` on a clean clone with an empty HOM
 corners and its fault) takes about 25 s of CPU. The own checks take about 5 min of CPU,
 most of it the ``dac_span`` deck at four corners and the droop bench. The ``sfdr``
 transient is now 90 us, since its record starts only once the references have settled.
+
+With the model, ``model_agree``, the logic bench and flow and their fault, ``.ci/run``
+on a clean clone with an empty HOME took 1867 s for ``make test`` (31.1 min of wall
+time) and 144.4 min of user CPU on 8 cores. Each run took longer than alone in that
+CI run (187 s of wall time for an ``offset`` sample, 452 s for ``sfdr`` at tt), and we
+have not found where the CPU time above the single-run sum goes. ``model_agree``
+started 13 minutes in and ended the run, so the longest benches are now listed first. The sum of the single-run figures
+above, with four corners, 20 offset samples, both faults and the own checks, is about
+77 min.
+With that order, ``.ci/run`` on a clean clone took 1627 s for ``make test`` (27.1 min
+of wall time) and 128.1 min of user CPU, with the same figures. That is over the aim of
+about 100 CPU-minutes, and it stays listed in ``signoff/pending``.
+
