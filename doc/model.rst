@@ -103,6 +103,8 @@ run with ``signoff sim signoff/pilot_track.toml model`` on a patched copy:
   64 dB;
 - S3 nfets ten times narrower, and all of S3 ten times narrower: 73.7 and 73.3 dB at
   tt;
+- the folding current sources and their replica legs at 0.15 um instead of 2 um:
+  74.0 dB at tt (SFDR 90.2 dB) and 73.2 dB at ss_hot (SFDR 79.0 dB);
 - PMOS cascodes ten times narrower, the common-mode sinks at 0.4 um, and ``vcmo`` one
   tap off on its string either way: the bench stops at the operating-point checks of
   its noise run, so the row fails without a figure.
