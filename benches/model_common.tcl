@@ -199,23 +199,10 @@ proc ::model::noise_85 {root work} {
     close $channel
 
     run_deck_in $folder $deck [file join $folder noise.log] "noise run"
-    set facts [dict create]
-    dict for {name value} [noise_budget::read_values [file join $folder noise_facts.txt]] {
-        dict set facts [lindex [split $name .] end] $value
+    if {[catch {noise_budget::from_run $folder 85} budget]} {
+        fail "noise run: $budget, in $folder"
     }
-    foreach name {beta cs op_failures} {
-        if {![dict exists $facts $name]} {
-            fail "noise run wrote no $name"
-        }
-    }
-    if {[dict get $facts op_failures] != 0} {
-        fail "noise run: operating point checks failed, see $folder/noise.log"
-    }
-    set budget [noise_budget::budget \
-        [noise_budget::read_values [file join $folder noise_hold.txt]] \
-        [noise_budget::read_values [file join $folder noise_track.txt]] \
-        [dict get $facts beta] [dict get $facts cs] 85]
-    return [dict create noise_uv [dict get $budget noise_uv] cs [dict get $facts cs]]
+    return [dict create noise_uv [dict get $budget noise_uv] cs [dict get $budget cs]]
 }
 
 # PARAMETERS

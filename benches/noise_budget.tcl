@@ -153,3 +153,35 @@ proc ::noise_budget::budget {hold track beta cs temp_c} {
         reference_share_pct [dict get $share reference] \
         flicker_share_pct [expr {100.0 * $flicker / $total}]]
 }
+
+# Budget of one run of the noise deck in folder, with the checks that every reader
+# of it needs. Returns the budget with the run's x, beta and cs added.
+proc ::noise_budget::from_run {folder temp_c} {
+    # ngspice names each fact with the plot that holds it (const.beta)
+    set facts [dict create]
+    dict for {name value} [read_values [file join $folder noise_facts.txt]] {
+        dict set facts [lindex [split $name .] end] $value
+    }
+    foreach name {beta cs ron_s3 gm1 x op_failures} {
+        if {![dict exists $facts $name]} {
+            error "noise_facts.txt has no $name"
+        }
+    }
+    if {[dict get $facts op_failures] != 0} {
+        error "the operating point checks failed, see the run's log"
+    }
+
+    set result [budget [read_values [file join $folder noise_hold.txt]] \
+        [read_values [file join $folder noise_track.txt]] \
+        [dict get $facts beta] [dict get $facts cs] $temp_c]
+
+    # The sampled noise must be the full kT/C, or the bench is missing a source of it.
+    set ratio [dict get $result ktc_ratio]
+    if {$ratio < 0.85 || $ratio > 1.15} {
+        error [format "track noise is %.3f of the expected kT/C" $ratio]
+    }
+    foreach name {x beta cs} {
+        dict set result $name [dict get $facts $name]
+    }
+    return $result
+}

@@ -194,9 +194,10 @@ the S3 switch in series with Cs in hold. ``make sweep-x`` sweeps S3 from 36 to 0
 x = 2.3, while the hold time constant stays at 14.3 to 15.0 ns, because the OTA is
 compensated by its output load and S3 only adds a pole near 150 MHz. We chose
 x = 0.13 (S3 nfet 14 um, pfet 28 um), where the noise is 102.4 uV at tt and the phase
-margin 78.3 deg. From ``.noise`` at tt and 85 C, the switches give 14% of the noise
-power, the OTA 65%, and the 500 ohm sources 19%. The sampled part is 57.4 uV
-(2kT/(beta Cs) with beta = 0.959) and the hold part 84.3 uV.
+margin 78.3 deg. From ``.noise`` at tt and 85 C in the ``noise`` run of CI (an
+estimate, extracted core), the switches give 14.0% of the noise power, the OTA 64.3%,
+and the 500 ohm sources 19.1%. The sampled part is 57.4 uV (2kT/(beta Cs) with
+beta = 0.959) and the hold part 84.8 uV.
 
 .. image:: datasheet_noise_x.png
 

@@ -207,3 +207,20 @@ the tone moves the held common mode by 0.9 to 1.45 mV over 8 cycles. The tone de
 now allows 2 mV. The baseline figure at 1.62 V came from a copy that allows ``vcmi``
 500 uV (58.8 dB). The other baseline points are recorded as missing.
 
+Noise deck of the model on the flat core
+----------------------------------------
+The ``model`` bench first ran the noise deck as written, with DC paths tied to
+``xcore.xswp.boot``. On the extracted core that net is ``xcore.xswp_boot``, which
+signoff maps for a plain deck but not for a command bench, so the paths made new
+floating nodes: the operating point failed with a singular matrix at ``dc_cbn`` and
+ngspice aborted in ``.noise``. The bench now renames the bootstrap nets itself when the
+netlist has no ``bootstrap_switch`` subcircuit. The same run showed that ``echo`` prints
+six digits, 1 uV on a 0.7 V level, too coarse for the staircase fit; the block deck
+prints its figures with ``print`` and ``numdgt`` at 12.
+
+Model noise read without the noise row's checks
+-----------------------------------------------
+The ``model`` bench read the noise run's files with its own copy of the post script's
+steps and left out the check that the track noise is the full kT/C. Both now call one
+procedure, ``noise_budget::from_run``, with all the checks.
+

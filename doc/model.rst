@@ -71,8 +71,9 @@ At tt (``signoff sim signoff/pilot_track.toml model --corner tt``):
      - 2.2 uV left 450 ns after a 1.4 V step (the ``settle`` row)
 
 The staircase levels sit within 1.5 uV of the cubic and the ramp lags within 0.9 ps of
-their fit. The track term gives HD3 near -122 dBc, so the hold loop's cubic sets the
-distortion.
+their fit. r2 is at the resolution of that fit: the same bench read -2.8 ohm/V^2 at
+reltol 1e-5 and +0.7 ohm/V^2 with a 25 ns largest step. Any of these gives HD3 from the
+track path near -120 dBc or below, so the hold loop's cubic sets the distortion.
 
 Agreement with the transistors
 ------------------------------
@@ -117,5 +118,7 @@ The vote under noise
 model's 85 C noise, at the ff_hot LSB (0.95 mV, 109.1 uV) and the ss_cold LSB
 (0.715 mV, 96.9 uV). No power-up ended above 0.6 mV with 15 votes or with one. The
 share that ended on another code than the noiseless search is 8.0% with 15 votes and
-22.3% with one. A longer run outside the bench at ff_hot read 0.05% above 0.6 mV over
-20,000 power-ups with one vote and none over 3,000 with 15.
+22.3% with one. Longer runs of the same testbench outside the bench (``vvp -n`` on its
+compiled image with ``+cases=vote +powerups=N`` and noise seed 11, at the ff_hot
+figures) read 0.05% above 0.6 mV over 20,000 power-ups with one vote and none over
+3,000 with 15.
