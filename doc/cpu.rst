@@ -81,6 +81,9 @@ started 13 minutes in and ended the run, so the longest benches are now listed f
 above, with four corners, 20 offset samples, both faults and the own checks, is about
 77 min.
 With that order, ``.ci/run`` on a clean clone took 1627 s for ``make test`` (27.1 min
-of wall time) and 128.1 min of user CPU, with the same figures. That is over the aim of
-about 100 CPU-minutes, and it stays listed in ``signoff/pending``.
+of wall time) and 128.1 min of user CPU, with the same figures. After the noise run
+was read by one procedure for both the noise row and the model, the last clean-clone
+run took 1511 s for ``make test`` (25.2 min of wall time) and 108.4 min of user CPU,
+again with the same figures. That is over the aim of about 100 CPU-minutes, and it
+stays listed in ``signoff/pending``.
 

@@ -27,7 +27,7 @@ listed in `signoff/pending`, which CI prints.
 ## Results
 
 Figures are from the clean-clone run of `.ci/run` (`make test`) on the committed
-circuits (27.1 min of wall time on 8 cores), with `signoff run signoff/pilot_track.toml`,
+circuits (25.2 min of wall time on 8 cores), with `signoff run signoff/pilot_track.toml`,
 which ends in SIGNOFF PASS. Every bench simulates the
 extracted sampler core (capacitance only) with the other four leaves schematic, which
 signoff's table and `values.csv` label "schematic" because not every leaf is drawn.
