@@ -9,7 +9,7 @@ outside CI with a copy of the deck whose source resistors were silent, the track
 ``.noise`` result fell from 51.5 to 47.4 uV, 0.81 of 2kT/(beta Cs), a
 smaller loss than the review's case because S2 (3.2 kohm) dominates the track
 resistance here. The plan was read
-once more after the first circuit, which added R15 to R20, and R21 to R23 came
+once more after the first circuit, which added R15 to R20, and R21 to R24 came
 from the model, logic and sweep runs. The last column names the test or run that covers each finding,
 or says that it is still planned.
 
@@ -224,4 +224,14 @@ or says that it is still planned.
        2 mV. A criterion that ignores the tone's own common-mode pattern is
        still to be written.
      - ``sfdr`` rows (record start printed); ``make sweep-frequency-transistors``.
+   * - R24
+     - A slip in the OTA hardly moves the model's SNDR. The hold loop divides the
+       OTA's nonlinearity by its gain and the 85 C noise sets the SNDR near
+       73.7 dB, so PMOS cascodes at minimum length still read 69.8 dB at ss_hot,
+       and larger slips first fail the operating-point checks of the noise run.
+     - medium
+     - The model's planted fault is in the track path, which the loop does not
+       correct. The main switch gate on the clock buffer instead of the boosted
+       gate gives r2 of 25,300 ohm/V^2 at tt and a model SNDR of 38.3 to 63.6 dB.
+     - planted fault ``main_gate_on_clock`` (``model_sndr`` row at every corner).
 

@@ -96,21 +96,34 @@ bin and its largest bin sets the figure.
 
 Planted fault
 -------------
-No circuit slip has yet been found that a model row catches through a figure. Each was
-run with ``signoff sim signoff/pilot_track.toml model`` on a patched copy:
+``tests/faults/main_gate_on_clock.patch`` wires the gate of the main device in both
+bootstrapped switches to the clock buffer output ``ck`` instead of the boosted gate, in
+the schematic and in the layout. The drawn core still passes DRC and LVS, and the switch
+becomes a plain nfet with its gate at VDD, so its resistance rises steeply towards the
+top of the input range (``switch_ron`` reads 245 ohm at best and 37.9 kohm at ss_cold on
+that core). The model takes this through the curvature of the track resistance. With
+``signoff sim signoff/pilot_track.toml model`` on a patched copy, r2 reads
+25,300 ohm/V^2 at tt against -3.7 ohm/V^2, and the SNDR reads 42.6 dB at tt, 38.9 dB at
+ss_cold, 38.3 dB at ss_hot and 63.6 dB at ff_hot, all under 64 dB. The fault is listed in
+``signoff/pilot_track.toml`` with ``fails = "spec:model_sndr"``, and the faults check of
+``signoff run signoff/pilot_track.toml --only faults`` read the same four values.
+
+Slips in the OTA were tried first and move the model's SNDR little, because the hold
+loop divides the OTA's nonlinearity by its gain and the 85 C noise sets the SNDR. Each
+was run the same way:
 
 - PMOS cascodes of the OTA at the minimum length of 0.35 um: SNDR 73.6 dB at tt
-  (SFDR 84.1 dB), 72.8 dB at ss_cold and 69.8 dB at ss_hot (SFDR 71.7 dB), all above
-  64 dB;
+  (SFDR 84.1 dB), 72.8 dB at ss_cold and 69.8 dB at ss_hot (SFDR 71.7 dB);
+- the NMOS cascode bias resistor ``XRN`` at 1.5 and 2 times its length, which puts the
+  cascode 65 mV into triode at the low end of the output swing: 73.7 dB at tt, with h3
+  three times larger at the longer resistor;
 - S3 nfets ten times narrower, and all of S3 ten times narrower: 73.7 and 73.3 dB at
   tt;
 - the folding current sources and their replica legs at 0.15 um instead of 2 um:
   74.0 dB at tt (SFDR 90.2 dB) and 73.2 dB at ss_hot (SFDR 79.0 dB);
 - PMOS cascodes ten times narrower, the common-mode sinks at 0.4 um, and ``vcmo`` one
   tap off on its string either way: the bench stops at the operating-point checks of
-  its noise run, so the row fails without a figure.
-
-The fault stays listed in ``signoff/pending``.
+  its noise run, which is a failed run rather than a figure.
 
 The vote under noise
 --------------------
