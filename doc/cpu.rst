@@ -84,6 +84,9 @@ With that order, ``.ci/run`` on a clean clone took 1627 s for ``make test`` (27.
 of wall time) and 128.1 min of user CPU, with the same figures. After the noise run
 was read by one procedure for both the noise row and the model, the last clean-clone
 run took 1511 s for ``make test`` (25.2 min of wall time) and 108.4 min of user CPU,
-again with the same figures. That is over the aim of about 100 CPU-minutes, and it
-stays listed in ``signoff/pending``.
+again with the same figures. The planted fault of the model rows reruns the ``model``
+bench at every corner (154 to 165 s of CPU each in single runs, 329 s of wall time for the faults
+check). With it, the clean-clone run took 1684 s for ``make test`` (28.1 min of wall
+time) and 116.1 min of user CPU, with the same figures. That is over the aim of about
+100 CPU-minutes, and it stays listed in ``signoff/pending``.
 

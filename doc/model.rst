@@ -100,13 +100,14 @@ Planted fault
 bootstrapped switches to the clock buffer output ``ck`` instead of the boosted gate, in
 the schematic and in the layout. The drawn core still passes DRC and LVS, and the switch
 becomes a plain nfet with its gate at VDD, so its resistance rises steeply towards the
-top of the input range (``switch_ron`` reads 245 ohm at best and 37.9 kohm at ss_cold on
-that core). The model takes this through the curvature of the track resistance. With
+top of the input range (``signoff run signoff/sampler_core.toml`` on that copy reads
+``switch_ron`` from 245 ohm at best to 37.9 kohm at ss_cold). The model takes this through the curvature of the track resistance. With
 ``signoff sim signoff/pilot_track.toml model`` on a patched copy, r2 reads
 25,300 ohm/V^2 at tt against -3.7 ohm/V^2, and the SNDR reads 42.6 dB at tt, 38.9 dB at
 ss_cold, 38.3 dB at ss_hot and 63.6 dB at ff_hot, all under 64 dB. The fault is listed in
-``signoff/pilot_track.toml`` with ``fails = "spec:model_sndr"``, and the faults check of
-``signoff run signoff/pilot_track.toml --only faults`` read the same four values.
+``signoff/pilot_track.toml`` with ``fails = "spec:model_sndr"``. Its run inside
+``signoff run signoff/pilot_track.toml --only faults`` read the same four values, and the
+faults check of the clean-clone CI run passed with all three faults caught.
 
 Slips in the OTA were tried first and move the model's SNDR little, because the hold
 loop divides the OTA's nonlinearity by its gain and the 85 C noise sets the SNDR. Each

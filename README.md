@@ -27,7 +27,7 @@ listed in `signoff/pending`, which CI prints.
 ## Results
 
 Figures are from the clean-clone run of `.ci/run` (`make test`) on the committed
-circuits (25.2 min of wall time on 8 cores), with `signoff run signoff/pilot_track.toml`,
+circuits (28.1 min of wall time on 8 cores), with `signoff run signoff/pilot_track.toml`,
 which ends in SIGNOFF PASS. Every bench simulates the
 extracted sampler core (capacitance only) with the other four leaves schematic, which
 signoff's table and `values.csv` label "schematic" because not every leaf is drawn.
@@ -57,6 +57,11 @@ The full corner table is written to `build/signoff/pilot_track/spec/table.md`.
 28,612 um2) with the bootstrapped switch on-resistance over 0.46 to 1.16 V at 67.4 ohm
 at tt, 68.7 ohm at ss_cold and 69.4 ohm at ff_hot (at most 150 ohm). Its planted
 fault, the main p-well tied to the switch output, is caught by LVS.
+The three planted faults of `signoff/pilot_track.toml` are caught in the same run: the
+positive summing node on the OTA's non-inverting input by `function_tt`, a short in the
+vote majority of `trim_sar` by `logic_bench`, and the main switch gate wired to the clock
+buffer instead of the boosted gate by `model_sndr`
+(38.3 to 63.6 dB over the corners in the patched-copy runs of `doc/model.rst`).
 
 The own checks of the same run read a DAC span from code 0 to code 31 of 25.3 mV at tt,
 22.2 mV at ss_cold, 26.9 mV at ss_hot and 29.5 mV at ff_hot, 0.283 mV left after an
