@@ -43,7 +43,7 @@ everywhere, which ngspice also takes as its largest internal step.
    * - ``model``
      - 77 us block transient at reltol 1e-4, the noise deck at 85 C, a 4096-sample
        model record in Icarus
-     - 174 s
+     - 154 s
    * - ``model_agree``
      - the same blocks at reltol 1e-5, the 90 us ``sfdr`` transient, a 64-sample
        model record
@@ -89,4 +89,3 @@ bench at every corner (154 to 165 s of CPU each in single runs, 329 s of wall ti
 check). With it, the clean-clone run took 1684 s for ``make test`` (28.1 min of wall
 time) and 116.1 min of user CPU, with the same figures. That is over the aim of about
 100 CPU-minutes, and it stays listed in ``signoff/pending``.
-

@@ -171,7 +171,7 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - cycles of ``trk``
      - RTL, ``trim_logic``
    * - ``trim_sar`` worst setup and hold slack, 5% derate
-     - 
+     -
      - 3.32, 0.24
      -
      - ns
