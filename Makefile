@@ -3,7 +3,7 @@ CONFIG  := signoff/pilot_track.toml
 BENCH   ?= function
 CORNER  ?= tt
 
-LOGIC_SOURCES := logic/trim_sar.sv logic/trim_sar_cosim.sv
+LOGIC_SOURCES := logic/trim_sar.sv logic/channel_sequencer.sv logic/pilot_logic.sv
 
 .PHONY: all main logic layout layout-picture test-tcl check signoff test sim crossings flow sweeps sweep-frequency-model spectrum-data plots clean
 
@@ -18,15 +18,20 @@ sim: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # LOGIC
-logic: build/logic/trim_sar_cosim.vvp build/logic/trim_sar_synth.v
+# Both d_cosim wrappers, and the synthesis check of the logic top
+logic: build/logic/trim_sar_cosim.vvp build/logic/pilot_logic_cosim.vvp build/logic/pilot_logic_synth.v
 
-build/logic/trim_sar_cosim.vvp: $(LOGIC_SOURCES)
+build/logic/trim_sar_cosim.vvp: logic/trim_sar.sv logic/trim_sar_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $(LOGIC_SOURCES)
+	iverilog -g2012 -Wall -s trim_sar_cosim -o $@ $^
 
-build/logic/trim_sar_synth.v: logic/trim_sar.sv
+build/logic/pilot_logic_cosim.vvp: $(LOGIC_SOURCES) logic/pilot_logic_cosim.sv
 	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top trim_sar; check -assert; write_verilog -noattr $@"
+	iverilog -g2012 -Wall -s pilot_logic_cosim -o $@ $^
+
+build/logic/pilot_logic_synth.v: $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -p "read_slang $^; synth -top pilot_logic; check -assert; write_verilog -noattr $@"
 
 # LAYOUT
 layout:
@@ -74,7 +79,7 @@ crossings: layout
 	grep -h -E '^(row|[a-z_]+ (ss|ff))' build/crossings/*.log
 
 # LOGIC FLOW
-# The stock OpenROAD flow on trim_sar, as CI runs it in signoff run
+# The stock OpenROAD flow on pilot_logic, as CI runs it in signoff run
 flow:
 	$(SIGNOFF) sim $(CONFIG) trim_flow --corner tt
 

@@ -60,7 +60,8 @@ foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
     }
 }
 set root [pwd]
-set config [file join $root flow trim_sar config.mk]
+set design pilot_logic
+set config [file join $root flow $design config.mk]
 set makefile [file join $::env(FLOW_HOME) Makefile]
 foreach path [list $config $makefile] {
     if {![file isfile $path]} {
@@ -89,7 +90,7 @@ if {[catch {exec {*}$command >& $log} message]} {
 cd $root
 
 # REPORTS
-set logs [file join $work logs sky130hd trim_sar base]
+set logs [file join $work logs sky130hd $design base]
 set report_log [file join $logs 6_report.log]
 set text [read_text $report_log]
 foreach corner {slow fast} {

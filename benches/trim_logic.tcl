@@ -64,6 +64,7 @@ proc plusargs {changes} {
 # BUILD
 # The one-vote search only serves the vote figure.
 set sources [list [file join $root benches trim_logic_tb.sv] [file join $root logic trim_sar.sv] \
+    [file join $root logic channel_sequencer.sv] [file join $root logic pilot_logic.sv] \
     [file join $root model sample_hold.sv]]
 foreach {votes image} {15 trim_logic_tb.vvp 1 trim_logic_tb_1vote.vvp} {
     if {[catch {exec iverilog -g2012 -Wall -Ptrim_logic_tb.VOTES=$votes \
@@ -120,6 +121,11 @@ proc tally {figures} {
 # DIRECTED CASES, NOISE OFF
 set figures [run_bench trim_logic_tb.vvp directed \
     [list {*}[plusargs {noise_v 0}] +cases=directed] $counted]
+tally $figures
+
+# CHANNEL SEQUENCER, NOISE OFF
+set figures [run_bench trim_logic_tb.vvp sequencer \
+    [list {*}[plusargs {noise_v 0}] +cases=sequencer] $counted]
 tally $figures
 
 # DAC UNIT MISMATCH, NOISE OFF

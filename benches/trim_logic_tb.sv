@@ -1,4 +1,4 @@
-// Self-checking testbench of trim_sar around the sample-and-hold model and the host comparator.
+// Self-checking testbench of the trim search and the channel sequencer around the sample-and-hold model.
 `timescale 1ns/1ps
 module trim_logic_tb;
 
@@ -13,8 +13,9 @@ module trim_logic_tb;
 
   typedef enum {LATCH, STUCK_LOW, STUCK_HIGH, UNKNOWN, FLOATING, SCRIPTED} source_t;
 
-  // SEARCH, MODEL AND COMPARATOR
+  // SEARCH, SEQUENCER, MODEL AND COMPARATOR
   logic       trk = 1'b0;
+  logic       hld = 1'b0;
   logic       sample = 1'b0;
   logic       rst_n;
   logic       latch;                   // host comparator decision
@@ -23,6 +24,13 @@ module trim_logic_tb;
   wire        cmp;
   logic [4:0] trim;
   logic       half, quarter, cal_busy, done;
+  logic [7:0] mask = 8'b1010_0110;
+  logic       fixed = 1'b0;
+  logic [2:0] channel = 3'd0;
+  logic [7:0] sel;
+  logic       short;
+  logic [2:0] held_channel;
+  logic       held_valid;
   real        offset = 0.0;            // input-referred offset under test (V)
   real        held;
 
@@ -32,8 +40,21 @@ module trim_logic_tb;
                source == UNKNOWN    ? 1'bx :
                source == FLOATING   ? 1'bz : scripted;
 
-  trim_sar #(.VOTES(VOTES)) search (
-    .clk(trk), .rst_n, .cmp, .trim, .half, .quarter, .cal_busy, .done
+  pilot_logic #(.VOTES(VOTES)) logic_top (
+    .trk, .hld, .rst_n, .cmp, .mask, .fixed, .channel, .trim, .half, .quarter, .cal_busy,
+    .done, .sel, .short, .held_channel, .held_valid
+  );
+
+  // A second sequencer with its own cal, which the bench can raise in a scan
+  logic       lone_cal = 1'b0;
+  logic [7:0] lone_sel;
+  logic       lone_short;
+  logic [2:0] lone_held_channel;
+  logic       lone_held_valid;
+
+  channel_sequencer lone (
+    .clk(hld), .rst_n, .mask, .fixed, .channel, .cal(lone_cal), .sel(lone_sel),
+    .short(lone_short), .held_channel(lone_held_channel), .held_valid(lone_held_valid)
   );
 
   sample_hold model (
@@ -41,9 +62,9 @@ module trim_logic_tb;
   );
 
   // CLOCKS AND HOST COMPARATOR
-  // trk rises at 0 ns of each 1 us cycle, the input is sampled at 525 ns and the
-  // comparator latches at 989 ns and holds its decision through the next track.
-  // A latch powers up in an unknown state.
+  // trk is high from 0 to 530 ns and hld from 540 to 990 ns of each 1 us cycle.
+  // The input is sampled at 525 ns, and the comparator latches at 989 ns and holds
+  // its decision through the next track. A latch powers up in an unknown state.
   initial begin
     latch = 1'bx;
     forever begin
@@ -51,8 +72,10 @@ module trim_logic_tb;
       #525 sample = 1'b1;
       #5   trk = 1'b0;
       #5   sample = 1'b0;
-      #454 latch = held > THRESHOLD;
-      #11;
+      #5   hld = 1'b1;
+      #449 latch = held > THRESHOLD;
+      #1   hld = 1'b0;
+      #10;
     end
   end
 
@@ -100,8 +123,8 @@ module trim_logic_tb;
   endfunction
 
   function automatic string outputs();
-    return $sformatf("trim %b half %b quarter %b cal_busy %b done %b",
-                     trim, half, quarter, cal_busy, done);
+    return $sformatf("trim %b half %b quarter %b cal_busy %b done %b sel %b short %b held_channel %0d held_valid %b",
+                     trim, half, quarter, cal_busy, done, sel, short, held_channel, held_valid);
   endfunction
 
   function automatic string code_text(input int code);
@@ -109,19 +132,32 @@ module trim_logic_tb;
   endfunction
 
   // UNKNOWN OUTPUTS
-  // Sampled 100 ps after every trk edge and 1 ps after every reset change, from
-  // the first reset on.
+  // Sampled 100 ps after every trk and hld edge and 1 ps after every reset change,
+  // from the first reset on, for the logic top and the lone sequencer.
+  wire [12:0] top_selection  = {held_valid, held_channel, short, sel};
+  wire [12:0] lone_selection = {lone_held_valid, lone_held_channel, lone_short, lone_sel};
+
   task automatic sample_outputs(input string when);
     output_samples++;
-    if ((^{trim, half, quarter, cal_busy, done}) === 1'bx) begin
+    if ((^{trim, half, quarter, cal_busy, done, top_selection}) === 1'bx) begin
       unknown_outputs++;
       $display("UNKNOWN %s: %s %s", case_name, when, outputs());
+    end
+    if ((^lone_selection) === 1'bx) begin
+      unknown_outputs++;
+      $display("UNKNOWN %s: %s, lone sequencer %b", case_name, when, lone_selection);
     end
   endtask
 
   always @(posedge trk) begin
     if (reset_seen) begin
       #0.1 sample_outputs("after trk edge");
+    end
+  end
+
+  always @(posedge hld) begin
+    if (reset_seen) begin
+      #0.1 sample_outputs("after hld edge");
     end
   end
 
@@ -133,9 +169,12 @@ module trim_logic_tb;
   end
 
   // POWER-UP
+  // The sequencer of the top stays at its reset values while cal_busy is high.
+  localparam logic [12:0] RESET_SELECTION = 13'b0_000_1_00000000;
+
   function automatic bit at_reset_values();
     return trim === 5'd15 && half === 1'b1 && quarter === 1'b1 &&
-           cal_busy === 1'b1 && done === 1'b0;
+           cal_busy === 1'b1 && done === 1'b0 && top_selection === RESET_SELECTION;
   endfunction
 
   logic script [1:DONE_EDGE + 1];      // cmp read on each edge after the release
@@ -401,11 +440,258 @@ module trim_logic_tb;
     $display("wrong_code_pct = %.2f", 100.0 * wrong / count);
   endtask
 
+  // SEQUENCER REFERENCE
+  // Unit 0 is the sequencer of the top and unit 1 the lone one. At every hld edge
+  // the selection must follow the reference scan, and held_channel and held_valid
+  // must describe what was selected at the last sampling instant. Between hld edges
+  // nothing may move except on reset.
+  localparam int RANDOM_CYCLES = 400;
+
+  int          expected_channel [0:1] = '{-1, -1};   // -1: the short
+  int          sampled_channel [0:1] = '{-1, -1};
+  logic [12:0] settled [0:1] = '{RESET_SELECTION, RESET_SELECTION};
+  realtime     hld_rise_time = -1.0;
+  int          top_valid_holds = 0;
+
+  function automatic logic [12:0] selection_of(input int unit);
+    return unit == 0 ? top_selection : lone_selection;
+  endfunction
+
+  function automatic string unit_name(input int unit);
+    return unit == 0 ? "top" : "lone";
+  endfunction
+
+  function automatic string selection_text(input logic [12:0] word);
+    return $sformatf("sel %b short %b held_channel %0d held_valid %b",
+                     word[7:0], word[8], word[11:9], word[12]);
+  endfunction
+
+  // -1 for the short, -2 for anything but exactly one of sel and short
+  function automatic int channel_of(input logic [12:0] word);
+    if (word[8] === 1'b1 && word[7:0] === 8'd0) return -1;
+    for (int i = 0; i < 8; i++) begin
+      if (word[8] === 1'b0 && word[7:0] === 8'd1 << i) return i;
+    end
+    return -2;
+  endfunction
+
+  function automatic logic [12:0] selection_word(input int present, input int sampled);
+    logic [7:0] one_hot;
+    one_hot = present < 0 ? 8'd0 : 8'd1 << present;
+    return {sampled >= 0, sampled < 0 ? 3'd0 : 3'(sampled), present < 0, one_hot};
+  endfunction
+
+  function automatic int next_channel(input int present, input bit calibrating);
+    int candidate;
+    if (calibrating) return -1;
+    if (fixed) return channel;
+    for (int step = 1; step <= 8; step++) begin
+      candidate = present < 0 ? step - 1 : (present + step) % 8;
+      if (mask[candidate]) return candidate;
+    end
+    return -1;
+  endfunction
+
+  always @(posedge sample) begin
+    sampled_channel[0] = channel_of(top_selection);
+    sampled_channel[1] = channel_of(lone_selection);
+  end
+
+  always @(posedge hld) begin
+    logic [12:0] word, expected;
+    hld_rise_time = $realtime;
+    for (int unit = 0; unit < 2; unit++) begin
+      if (rst_n !== 1'b1) begin
+        expected_channel[unit] = -1;
+        sampled_channel[unit] = -1;
+      end else begin
+        expected_channel[unit] = next_channel(expected_channel[unit],
+                                              unit == 0 ? cal_busy !== 1'b0 : lone_cal);
+      end
+    end
+    #0.1;
+    for (int unit = 0; unit < 2; unit++) begin
+      word = selection_of(unit);
+      expected = selection_word(expected_channel[unit], sampled_channel[unit]);
+      check(channel_of(word) >= -1,
+            $sformatf("%s: not exactly one of sel and short after an hld edge: %s", unit_name(unit),
+                      selection_text(word)));
+      check(word === expected,
+            $sformatf("%s: %s after an hld edge, expected %s", unit_name(unit), selection_text(word),
+                      selection_text(expected)));
+      if (channel_of(word) >= -1) expected_channel[unit] = channel_of(word);
+      settled[unit] = word;
+    end
+    if (held_valid === 1'b1) top_valid_holds++;
+  end
+
+  always @(negedge rst_n) begin
+    #0.001;
+    for (int unit = 0; unit < 2; unit++) begin
+      expected_channel[unit] = -1;
+      sampled_channel[unit] = -1;
+      settled[unit] = selection_of(unit);
+      check(settled[unit] === RESET_SELECTION,
+            $sformatf("%s: %s at once after reset", unit_name(unit), selection_text(settled[unit])));
+    end
+  end
+
+  task automatic check_settled(input string when);
+    if (reset_seen) begin
+      for (int unit = 0; unit < 2; unit++) begin
+        check(selection_of(unit) === settled[unit],
+              $sformatf("%s: moved from %s to %s by the %s", unit_name(unit),
+                        selection_text(settled[unit]), selection_text(selection_of(unit)), when));
+      end
+    end
+  endtask
+
+  always @(posedge trk) #0.1 check_settled("trk rise");
+  always @(negedge trk) #0.1 check_settled("trk fall");
+  always @(negedge hld) #0.1 check_settled("hld fall");
+
+  task automatic moved_off_edge(input int unit);
+    if (reset_seen && rst_n === 1'b1 && $realtime != hld_rise_time) begin
+      check(1'b0, $sformatf("%s: changed to %s at %0t, off the hld edge", unit_name(unit),
+                            selection_text(selection_of(unit)), $realtime));
+    end
+  endtask
+
+  always @(top_selection) moved_off_edge(0);
+  always @(lone_selection) moved_off_edge(1);
+
+  // SEQUENCER CASES
+  // Sets the lone sequencer's inputs at once, which must be in track, then reads
+  // one hld edge for each character of selects and holds (a digit is a channel, s
+  // the short) and returns 100 ns after the next trk edge.
+  function automatic int channel_code(input byte character);
+    return character == "s" ? -1 : int'(character) - int'("0");
+  endfunction
+
+  function automatic string channel_text(input int present);
+    if (present == -1) return "the short";
+    if (present == -2) return "no valid selection";
+    return $sformatf("channel %0d", present);
+  endfunction
+
+  task automatic scan_case(input string name, input logic [7:0] scan_mask, input logic fixed_on,
+                           input int fixed_channel, input logic cal_on, input string selects,
+                           input string holds);
+    int present, kept;
+    case_name = name;
+    mask = scan_mask;
+    fixed = fixed_on;
+    channel = 3'(fixed_channel);
+    lone_cal = cal_on;
+    for (int index = 0; index < selects.len(); index++) begin
+      @(posedge hld);
+      #0.2;
+      present = channel_of(lone_selection);
+      kept = lone_held_valid === 1'b1 ? int'(lone_held_channel) : lone_held_valid === 1'b0 ? -1 : -2;
+      check(present == channel_code(selects[index]),
+            $sformatf("hld edge %0d selects %s, expected %s", index + 1, channel_text(present),
+                      channel_text(channel_code(selects[index]))));
+      check(kept == channel_code(holds[index]),
+            $sformatf("hld edge %0d holds %s, expected %s", index + 1, channel_text(kept),
+                      channel_text(channel_code(holds[index]))));
+    end
+    @(posedge trk);
+    #100;
+  endtask
+
+  // Reset asserted in track or in hold, through one hld edge, and released 200 ns
+  // into the next cycle, which leaves time for the sampling instant
+  task automatic scan_reset(input string name, input real delay);
+    case_name = name;
+    #delay rst_n = 1'b0;
+    if (hld === 1'b0) @(posedge hld);
+    else @(posedge trk) @(posedge hld);
+    #0.2 check(lone_selection === RESET_SELECTION && top_selection === RESET_SELECTION,
+               $sformatf("left reset on an hld edge in reset: lone %s, top %s",
+                         selection_text(lone_selection), selection_text(top_selection)));
+    @(posedge trk);
+    #200 rst_n = 1'b1;
+  endtask
+
+  task automatic sequencer_case();
+    case_name = "sequencer reset";
+    assert_reset();
+    scan_case("one channel", 8'b0001_0000, 1'b0, 0, 1'b0, "4444", "s444");
+    scan_case("every channel", 8'b1111_1111, 1'b0, 0, 1'b0, "567012345", "456701234");
+    scan_case("several channels", 8'b1010_0110, 1'b0, 0, 1'b0, "71257125", "57125712");
+    scan_case("mask moved off the present channel", 8'b1000_1001, 1'b0, 0, 1'b0, "7037", "5703");
+    scan_case("no channel", 8'b0000_0000, 1'b0, 0, 1'b0, "sss", "7ss");
+    scan_case("one channel after none", 8'b0100_0000, 1'b0, 0, 1'b0, "66", "s6");
+    scan_case("fixed in the mask", 8'b1010_0110, 1'b1, 5, 1'b0, "555", "655");
+    scan_case("fixed channel moved", 8'b1010_0110, 1'b1, 2, 1'b0, "22", "52");
+    scan_case("fixed outside the mask", 8'b1010_0110, 1'b1, 3, 1'b0, "333", "233");
+    scan_case("fixed with no channel", 8'b0000_0000, 1'b1, 4, 1'b0, "44", "34");
+    scan_case("scan after fixed", 8'b1010_0110, 1'b0, 4, 1'b0, "5712", "4571");
+    scan_case("cal over a scan", 8'b1010_0110, 1'b0, 0, 1'b1, "sss", "2ss");
+    scan_case("scan after cal", 8'b1010_0110, 1'b0, 0, 1'b0, "1257", "s125");
+    scan_case("cal over fixed", 8'b1010_0110, 1'b1, 6, 1'b1, "ss", "7s");
+    scan_case("fixed after cal", 8'b1010_0110, 1'b1, 6, 1'b0, "66", "s6");
+    scan_case("one-edge cal", 8'b1010_0110, 1'b0, 0, 1'b1, "s", "6");
+    scan_case("scan after one-edge cal", 8'b1010_0110, 1'b0, 0, 1'b0, "12", "s1");
+
+    scan_reset("reset in track of a scan", 200.0);
+    scan_case("scan after reset in track", 8'b1010_0110, 1'b0, 0, 1'b0, "125", "s12");
+    scan_reset("reset in hold of a scan", 600.0);
+    scan_case("scan after reset in hold", 8'b1010_0110, 1'b0, 0, 1'b0, "125", "s12");
+  endtask
+
+  // Random settings from a fixed seed, judged by the reference alone
+  task automatic random_case();
+    int seed = 23;
+    case_name = "random settings";
+    for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
+      if ($unsigned($random(seed)) % 3 == 0) mask = $random(seed);
+      if ($unsigned($random(seed)) % 8 == 0) mask = '0;
+      if ($unsigned($random(seed)) % 5 == 0) fixed = !fixed;
+      if ($unsigned($random(seed)) % 4 == 0) channel = $random(seed);
+      if ($unsigned($random(seed)) % 7 == 0) lone_cal = !lone_cal;
+      @(posedge hld);
+      @(posedge trk);
+      #100;
+    end
+    lone_cal = 1'b0;
+    fixed = 1'b0;
+  endtask
+
+  // With the search and the sequencer together, the track of the cycle in which
+  // cal_busy falls samples the short, its hold is marked invalid, and the first
+  // valid hold is the first channel.
+  task automatic handover_case(input string name, input logic [7:0] scan_mask,
+                               input logic fixed_on, input int fixed_channel, input int first);
+    int code, kept;
+    case_name = name;
+    mask = scan_mask;
+    fixed = fixed_on;
+    channel = 3'(fixed_channel);
+    assert_reset();
+    top_valid_holds = 0;
+    run_search(code);
+    check(top_valid_holds == 0, $sformatf("%0d holds marked valid during the search", top_valid_holds));
+    check(channel_of(top_selection) == -1,
+          {"the track in which cal_busy falls does not sample the short: ", outputs()});
+    @(posedge hld);
+    #0.2 check(held_valid === 1'b0 && held_channel === 3'd0,
+               {"the hold of the cycle in which cal_busy falls is not marked invalid: ", outputs()});
+    check(channel_of(top_selection) == first,
+          $sformatf("selects %s after cal_busy falls, expected %s", channel_text(channel_of(top_selection)),
+                    channel_text(first)));
+    @(posedge hld);
+    #0.2 kept = held_valid === 1'b1 ? int'(held_channel) : -2;
+    check(kept == first, $sformatf("the first valid hold is %s, expected %s: %s", channel_text(kept),
+                                   channel_text(first), outputs()));
+    fixed = 1'b0;
+  endtask
+
   // RUN
   initial begin
     string cases;
     int count;
-    if (!$value$plusargs("cases=%s", cases)) $fatal(1, "+cases=directed|mismatch|vote is not given");
+    if (!$value$plusargs("cases=%s", cases)) $fatal(1, "+cases=directed|sequencer|mismatch|vote is not given");
     rst_n = 1'b0;
     #1;
     measure_dac();
@@ -420,6 +706,11 @@ module trim_logic_tb;
       majority_case(1);
       reset_case();
       timing_case();
+    end else if (cases == "sequencer") begin
+      sequencer_case();
+      random_case();
+      handover_case("first channel after the search", 8'b0110_0100, 1'b0, 0, 2);
+      handover_case("fixed channel after the search", 8'b0110_0100, 1'b1, 6, 6);
     end else if (cases == "mismatch") begin
       mismatch_case();
     end else if (cases == "vote") begin

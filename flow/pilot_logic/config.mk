@@ -1,14 +1,16 @@
-TRIM_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
-PROJECT_ROOT := $(abspath $(TRIM_FLOW_DIR)/../..)
+LOGIC_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_ROOT := $(abspath $(LOGIC_FLOW_DIR)/../..)
 SKY130HD_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = trim_sar
+export DESIGN_NAME = pilot_logic
 export PLATFORM = sky130hd
 
 # SOURCES
-export VERILOG_FILES = $(PROJECT_ROOT)/logic/trim_sar.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/logic/trim_sar.sv \
+                       $(PROJECT_ROOT)/logic/channel_sequencer.sv \
+                       $(PROJECT_ROOT)/logic/pilot_logic.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $(TRIM_FLOW_DIR)/constraint.sdc
+export SDC_FILE = $(LOGIC_FLOW_DIR)/constraint.sdc
 
 # CORNERS
 export CORNERS = slow fast
