@@ -11,6 +11,33 @@ proc require_environment {} {
     }
 }
 
+# First line of an ngspice log that reports a failure, or an empty string. A failed
+# meas prints "failed!", keeps its old value and leaves the exit status at 0. The
+# echoed title and a printed vector whose name holds the word (op_cm_error_mv = 0.12)
+# are not messages, so they are skipped.
+proc log_failure {text} {
+    regsub -all -line {^Circuit: .*$} $text {} text
+    foreach pattern {{failed!} {\m(?:[Ee]rror|ERROR)\M(?!\s*=)}} {
+        if {[regexp -line "^.*$pattern.*\$" $text line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+proc scan_log {log what} {
+    if {[catch {open $log r} channel]} {
+        fail "$what left no log: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set line [log_failure $text]
+    if {$line ne ""} {
+        fail "$what failed, see $log: $line"
+    }
+    return $text
+}
+
 # Runs ngspice on a deck and returns its "figure NAME = VALUE" lines as a dict, or
 # with an empty prefix the "NAME = VALUE" lines of print. Every name in names must
 # be there and numeric.
@@ -18,14 +45,7 @@ proc run_deck {deck log names {prefix "figure "}} {
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         fail "ngspice failed, see $log: $message"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{failed!} {[Ee]rror}} {
-        if {[regexp -line "^.*$pattern.*\$" $text line]} {
-            fail "ngspice reported: $line"
-        }
-    }
+    set text [scan_log $log ngspice]
     set figures [dict create]
     foreach {match name value} [regexp -all -inline -line "^$prefix\(\\w+\) = \(\\S+\)\\s*\$" $text] {
         if {![string is double -strict $value]} {
@@ -41,7 +61,8 @@ proc run_deck {deck log names {prefix "figure "}} {
     return $figures
 }
 
-# Runs ngspice on a deck from the given folder, where the deck writes its files
+# Runs ngspice on a deck from the given folder, where the deck writes its files, and
+# returns the log
 proc run_deck_in {folder deck log what} {
     set here [pwd]
     cd $folder
@@ -50,4 +71,5 @@ proc run_deck_in {folder deck log what} {
     if {$status} {
         fail "$what failed, see $log: $message"
     }
+    scan_log $log $what
 }

@@ -58,12 +58,6 @@ proc tone {folder} {
     set deck [edit $deck {\A(sfdr:.*)$} {\1, tone on a swept bin} 1 benches/sfdr.sp]
     set deck [edit $deck {^\* Bin 31 of 64 } {* Bin tone_bin of 64 } 1 benches/sfdr.sp]
     set deck [edit $deck { 484\.375k } { {tone_bin*15625} } 2 benches/sfdr.sp]
-
-    # At the lower bins the tone alone moves the held common mode by about 1.5 mV
-    # within 8 cycles, so the record start allows 2 mV there. vcmi and vcmo keep
-    # their 50 uV, which is what shows that the references have settled.
-    set deck [edit $deck {cm_drift < 0\.5m } {cm_drift < 2m } 1 benches/sfdr.sp]
-    set deck [edit $deck {the common mode within 0\.5 mV over} {the common mode within 2 mV over} 1 benches/sfdr.sp]
     write_text [file join $folder sfdr_tone.sp] $deck
 }
 
