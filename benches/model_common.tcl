@@ -190,7 +190,7 @@ proc ::model::noise_85 {root work} {
     set channel [open $::env(SIGNOFF_NETLIST) r]
     set netlist [read $channel]
     close $channel
-    if {![regexp -line -nocase {^\.subckt\s+bootstrap_switch\s} $netlist]} {
+    if {![regexp -line -nocase {^\.subckt\s+bootstrap_gate\s} $netlist]} {
         set body [string map {xcore.xswp. xcore.xswp_ xcore.xswn. xcore.xswn_} $body]
     }
     set deck [file join $folder noise.sp]

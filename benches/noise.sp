@@ -9,7 +9,7 @@ XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * LEAVES
-Xcore inp inn botp botn sump sumn trk vdd 0 sampler_core
+Xcore inp inn botp botn sump sumn trk ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd 0 sampler_core
 Xflip botp botn sump sumn outp outn vcmi trk trke hld vdd 0 flip_switches
 Xamp sumn sump outp outn cmfb foldp foldn vbn ibias vdd 0 ota
 Xcm outp outn cmfb vcmi vbn trk hld vdd 0 cmfb
@@ -61,7 +61,7 @@ Rdc_cbn dc_cbn xcore.xswn.bottom 1e15 noisy=0
 * A second sampler_core with its switches open, bottom plates driven and top plates
 * held, gives Cs of one side from the current into its top plate. No device inside
 * the core is named, so the same line reads a drawn core.
-Xprobe probe_in probe_in probe_botp probe_botn probe_sump probe_sumn 0 vdd 0 sampler_core
+Xprobe probe_in probe_in probe_botp probe_botn probe_sump probe_sumn 0 probe_ckn_p probe_dlyn_p probe_ready_p probe_ready3_p probe_ckn_n probe_dlyn_n probe_ready_n probe_ready3_n vdd 0 sampler_core
 Vprobe_in probe_in 0 {vdd/2}
 Vprobe_botp probe_botp 0 dc {vdd/2} ac 1
 Vprobe_botn probe_botn 0 {vdd/2}

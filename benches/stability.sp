@@ -9,7 +9,7 @@ XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * LEAVES
-Xcore inp inn botp botn sump sumn trk vdd 0 sampler_core
+Xcore inp inn botp botn sump sumn trk ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd 0 sampler_core
 Xflip botp botn sump sumn outp outn vcmi trk trke hld vdd 0 flip_switches
 Xamp sumn sump amp_outp amp_outn cmfb foldp foldn vbn ibias vdd 0 ota
 Xcm outp outn cmfb vcmi vbn trk hld vdd 0 cmfb

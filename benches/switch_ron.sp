@@ -5,7 +5,7 @@ switch_ron: on-resistance of both bootstrapped switches over the input range
 Vsupply vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-Xdut inp inn botp botn sump sumn trk vdd 0 sampler_core
+Xdut inp inn botp botn sump sumn trk ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd 0 sampler_core
 Vsump sump 0 {vdd/2}
 Vsumn sumn 0 {vdd/2}
 
@@ -16,9 +16,11 @@ Vtrk trk_drive 0 pulse(0 {vdd} 1u 1n 1n 529n 1u)
 Rtrk trk_drive trk 50
 
 * INPUT LEVELS
-* One level for each track phase from 1 us on, changed during the hold phase before it.
-Vinp inp 0 pwl(0 0.46 1.7u 0.46 1.701u 0.60 2.7u 0.60 2.701u 0.74 3.7u 0.74 3.701u 0.88
-+ 4.7u 0.88 4.701u 1.02 5.7u 1.02 5.701u 1.16)
+* One level for each track phase from 1 us on, changed during the hold phase
+* before it: this corner's range of VDD/2 +- 0.35 V with the common mode 50 mV high.
+Vinp inp 0 pwl(0 {vdd/2-0.30} 1.7u {vdd/2-0.30} 1.701u {vdd/2-0.16} 2.7u {vdd/2-0.16}
++ 2.701u {vdd/2-0.02} 3.7u {vdd/2-0.02} 3.701u {vdd/2+0.12} 4.7u {vdd/2+0.12}
++ 4.701u {vdd/2+0.26} 5.7u {vdd/2+0.26} 5.701u {vdd/2+0.40})
 Vinn inn inp 0
 
 * TEST CURRENT

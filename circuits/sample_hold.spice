@@ -1,7 +1,7 @@
-.subckt sample_hold inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias vdd vss
+.subckt sample_hold inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd vss
 
 * SAMPLING
-Xcore inp inn botp botn sump sumn trk vdd vss sampler_core
+Xcore inp inn botp botn sump sumn trk ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd vss sampler_core
 
 * FLIP-AROUND SWITCHES
 Xflip botp botn sump sumn outp outn vcmi trk trke hld vdd vss flip_switches

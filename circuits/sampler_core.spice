@@ -1,8 +1,14 @@
-.subckt sampler_core inp inn botp botn sump sumn trk vdd vss
+.subckt sampler_core inp inn botp botn sump sumn trk ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd vss
+
+* BOOTSTRAP DRIVERS
+* One a side. Their outputs are ports, so that the multiplexer's channel gates
+* can share them.
+Xdrvp trk ckn_p dlyn_p ready_p ready3_p vdd vss bootstrap_driver
+Xdrvn trk ckn_n dlyn_n ready_n ready3_n vdd vss bootstrap_driver
 
 * INPUT SWITCHES
-Xswp inp botp trk vdd vss bootstrap_switch
-Xswn inn botn trk vdd vss bootstrap_switch
+Xswp inp botp vdd ckn_p dlyn_p ready_p ready3_p vdd vss bootstrap_gate
+Xswn inn botn vdd ckn_n dlyn_n ready_n ready3_n vdd vss bootstrap_gate
 
 * SAMPLING CAPACITORS
 * Each side is two equal units, which stays inside the 30 um MIM limit and

@@ -1,4 +1,5 @@
-.subckt tg_sampler_core inp inn botp botn sump sumn trk vdd vss
+.subckt tg_sampler_core inp inn botp botn sump sumn trk ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd vss
+* The bootstrap driver ports of sampler_core stay open here.
 
 * CLOCK BUFFERS
 XMc1n trk_bar trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on trk

@@ -1,24 +1,21 @@
-.subckt bootstrap_switch in out trk vdd vss
+.subckt bootstrap_gate in out sel ckn dlyn ready ready3 vdd vss
 
-* CLOCK BUFFERS
-XMi1n ckn trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on trk
-XMi1p ckn trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small load on trk
-XMi2n ck ckn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the delay line and both gates
-XMi2p ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the delay line and both gates
-
-* DELAY LINE
-XMd1n dly1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
-XMd1p dly1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
-XMd2n dly2 dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
-XMd2p dly2 dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
-XMd3n dly3 dly2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
-XMd3p dly3 dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
-XMd4n dly4 dly3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
-XMd4p dly4 dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
-XMd5n dly5 dly4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
-XMd5p dly5 dly4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
-XMd6n dly6 dly5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, delay from stage count
-XMd6p dly6 dly5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, delay from stage count
+* SELECT
+* The select is static while a gate is boosted or discharging. The two select stages pass the clock and the delayed clock with one
+* stage each, and the replica in bootstrap_driver has the same stages.
+* The ck track runs the length of the row beside discharge and boost. Its stage
+* is kept weak, so that its edges kick neither of them past a rail at 1.98 V.
+XMs0n seln sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds seln against the clock kicks through the select stages
+XMs0p seln sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds seln against the clock kicks through the select stages
+XMs0c vdd seln vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 15 fF on seln, which is kicked below vss by the stacks it gates
+XMs1n ck ckn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow fall, see below
+XMs2n ck seln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds ck low while deselected
+XMs1p ck ckn clock_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.74 ps=3.74 ; series pair, slow rise, see below
+XMs2p clock_stack seln vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.74 ps=3.74 ; series pair, slow rise, see below
+XMs3n dly6 dlyn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as a delay line stage
+XMs4n dly6 seln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds dly6 low while deselected
+XMs3p dly6 dlyn delay_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.74 ps=3.74 ; series pair, as a delay line stage
+XMs4p delay_stack seln vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.74 ps=3.74 ; series pair, as a delay line stage
 
 * DISCHARGE ENABLE
 * The gate discharge is released as soon as the clock rises but enabled only
@@ -26,31 +23,25 @@ XMd6p dly6 dly5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * to about VDD. Enabling it earlier puts 2.4 V or more across the cascode.
 XMe1n discharge ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMe2n discharge dly6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMe1p discharge_stack ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, rise near the fall time
-XMe2p discharge dly6 discharge_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, rise near the fall time
+XMe1p discharge_stack ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, holds discharge against the ck kick
+XMe2p discharge dly6 discharge_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, holds discharge against the ck kick
 XMf1n boost discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMf1p boost discharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise, spreads the main gate charge over about 150 ps
 
 * BOTTOM PLATE RESET
 * The reset is asserted as soon as the clock falls and released only after
 * the boost enable has settled, so the plate stays held while the main gate
-* charges from the bootstrap capacitor.
+* charges from the bootstrap capacitor. The ready chain that times the release
+* sits in bootstrap_driver.
 * The reset is pulled up by nfet followers, so its high level sits about a
 * threshold below VDD. The plate dips up to 50 mV below vss during the turn-on
 * charge sharing, and a full-VDD reset would then put more than 1.98 V across
 * the reset device.
-XMr1n ready1 boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMr1p ready1 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-XMr2n ready2 ready1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMr2p ready2 ready1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-XMr3n ready3 ready2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMr3p ready3 ready2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
-XMr4n ready ready3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMr4p ready ready3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum
 XMb1n reset ready reset_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, drives the 10 um reset device
 XMb2n reset_stack ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, drives the 10 um reset device
 XMb3n vdd ckn reset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, bottom plate falls slowly enough for the gate to follow
 XMb4n vdd ready3 reset vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the reset on against clock kicks
+XMb5n vdd seln reset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeps the plate reset while deselected
 
 * BOOTSTRAP CAPACITOR
 XCb boot bottom sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.49 pF, Vgs 0.88 to 0.93 VDD with the gate load
@@ -76,7 +67,17 @@ XMdischarge cascode discharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 * A weak pull-up on the cascode source holds the gate about 20 mV above vss
 * through the discharge device for the whole hold phase. It is switched off
 * two stages after boost rises and costs about 9 uA in hold at ff_hot.
-XMhold cascode ready2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate 19 mV above vss in hold, 13 mV at the worst kick at ff_hot
+* A deselected cell sees no clock kick and gets only a much weaker bias, because
+* fourteen deselected cells at the full bias would cost 0.16 mW. The select acts
+* on the gate of the hold device through a NAND with ready3, the complement of
+* ready2. A select device in series left a floating node between the two, which
+* the ready2 edge kicked to -1.6 V in a deselected cell.
+XMhold cascode hold_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate 19 mV above vss in hold, 13 mV at the worst kick at ff_hot
+XMhn1 hold_gate ready3 hold_nand vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMhn2 hold_nand sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMhp1 hold_gate ready3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMhp2 hold_gate sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMholdweak cascode sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; deselected bias, about a tenth of the selected one
 
 * MAIN SWITCH
 * The main device, the input device and the body switch share one p-well in
