@@ -177,6 +177,21 @@ proc ::stress::per_device {devices columns} {
     return [lsort -real -decreasing -index 2 $result]
 }
 
+# Worst entry of each block, a block being the instance depth levels from the top
+# (xdut.xamp for xdut.xamp.xm1 at depth 2), or the instance that holds the device
+# when that is nearer the top: block -> entry, from a list ranked worst first
+proc ::stress::per_block {ranked {depth 2}} {
+    set blocks [dict create]
+    foreach entry $ranked {
+        set path [split [lindex $entry 0] .]
+        set block [join [lrange $path 0 [expr {min($depth, [llength $path] - 1) - 1}]] .]
+        if {![dict exists $blocks $block] || [lindex $entry 2] > [lindex [dict get $blocks $block] 2]} {
+            dict set blocks $block $entry
+        }
+    }
+    return $blocks
+}
+
 # Reads an ngspice binary raw file of one real plot. Returns name -> list of values,
 # with node names as written (v(...) removed) and the scale under "time".
 proc ::stress::read_raw {path {wanted {}}} {
@@ -231,4 +246,51 @@ proc ::stress::read_raw {path {wanted {}}} {
         dict set columns [lindex $names $i] $column
     }
     return $columns
+}
+
+# Checks every device of one top-level instance of a deck over a transient saved
+# with every node, and prints the five worst devices, the worst of each block and
+# the figures stress_v, stress_boosted_v and stress_devices. Every block listed must
+# hold a device.
+proc ::stress::report {raw spice_files fixture instance blocks supply {depth 2}} {
+    set subckts [read_subckts $spice_files]
+    lassign [top_instance $fixture $instance] nodes subckt
+    set devices [devices $subckts [string tolower $instance] $subckt $nodes]
+    foreach block $blocks {
+        if {[lsearch -glob $devices "$block.*"] < 0} {
+            error "no device of $block found"
+        }
+    }
+    set nets {}
+    foreach device $devices {
+        foreach net [lrange $device 1 4] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+
+    # WORST PAIRS
+    set columns [read_raw $raw $nets]
+    set ranked [per_device $devices $columns]
+
+    # A device is on the boosted path when one of its terminals rises 0.1 V above the supply.
+    set worst_boosted 0.0
+    foreach entry $ranked {
+        if {[lindex $entry 3] > $supply + 0.1} {
+            set worst_boosted [expr {max($worst_boosted, [lindex $entry 2])}]
+        }
+    }
+
+    foreach entry [lrange $ranked 0 4] {
+        lassign $entry device pair volts
+        puts [format "stress: %-40s %s %.4f V" $device $pair $volts]
+    }
+    dict for {block entry} [per_block $ranked $depth] {
+        lassign $entry device pair volts
+        puts [format "stress block %-12s %-40s %s %.4f V" $block $device $pair $volts]
+    }
+    puts [format "stress_v = %.4f" [lindex $ranked 0 2]]
+    puts [format "stress_boosted_v = %.4f" $worst_boosted]
+    puts "stress_devices = [llength $devices]"
 }

@@ -19,17 +19,23 @@ set missed 0
 proc report {name ok message {ran 1}} {
     global passed failed missed
     if {!$ran} {
-        puts "FAIL $name (could not run): $message"
+        set line "FAIL $name (could not run): $message"
         incr failed
     } elseif {$ok} {
-        puts "PASS $name: $message"
+        set line "PASS $name: $message"
         incr passed
     } elseif {[listed $name]} {
-        puts "MISS $name (listed in signoff/pending): $message"
+        set line "MISS $name (listed in signoff/pending): $message"
         incr missed
     } else {
-        puts "FAIL $name: $message"
+        set line "FAIL $name: $message"
         incr failed
+    }
+    puts $line
+    if {$::mode eq "--beside"} {
+        set channel [open $::beside_log a]
+        puts $channel $line
+        close $channel
     }
 }
 
@@ -46,35 +52,64 @@ proc figures {path} {
 }
 
 # SAMPLER STRESS AT FF_HOT
-# Every terminal pair of every sampler_core device, over the full-scale staircase of
-# the function bench with the input common mode 50 mV high. With --from DIR the
-# function run of a finished signoff run is read, else the bench is run here.
-proc stress_check {post} {
+# Every terminal pair of every device of the whole circuit, over the full-scale
+# staircase of the function bench with the input common mode 50 mV high. With
+# --from DIR the function run of a finished signoff run is read, else the bench is
+# run here. The worst pair of each block is printed with it.
+proc stress_check {post {name stress_ff_hot}} {
     set values [figures $post]
     if {![dict exists $values stress_v] || ![dict exists $values stress_boosted_v]} {
-        report stress_ff_hot 0 "no stress figures in $post" 0
+        report $name 0 "no stress figures in $post" 0
         return
     }
     set worst [dict get $values stress_v]
     set channel [open $post r]
-    set detail [lindex [split [read $channel] \n] 0]
+    set lines [split [read $channel] \n]
     close $channel
-    report stress_ff_hot [expr {$worst <= 1.98}] \
-        [format "worst pair %.4f V, boosted path %.4f V, limit 1.98 V (%s)" \
-            $worst [dict get $values stress_boosted_v] [string trim $detail]]
+    set blocks [lsearch -all -inline -glob $lines "stress block *"]
+    if {[llength $blocks] == 0} {
+        report $name 0 "no worst pair of any block in $post" 0
+        return
+    }
+    set detail [join [lmap line $blocks {regsub -all {\s+} [string range $line 13 end] " "}] "; "]
+    report $name [expr {$worst <= 1.98}] \
+        [format "worst pair %.4f V, boosted path %.4f V, limit 1.98 V, by block: %s" \
+            $worst [dict get $values stress_boosted_v] $detail]
 }
 
-if {[lindex $argv 0] eq "--from"} {
-    set post [file join [lindex $argv 1] function ff_hot post.log]
+# The checks that read nothing of a signoff run can run beside it (--beside), and
+# a later --from run reports their results with its own.
+set mode [lindex $argv 0]
+set beside_log build/own/beside.log
+if {$mode eq "--beside"} {
+    file mkdir [file dirname $beside_log]
+    file delete $beside_log
+}
+
+# The function run of the sample-and-hold and the mux_function run of the whole
+# circuit with the multiplexer, which changes channel with an off channel at one end
+# of the range and the outputs at the other.
+proc stress_from {folder bench name} {
+    set post [file join $folder $bench ff_hot post.log]
     if {![file exists $post]} {
-        report stress_ff_hot 0 "no function run at ff_hot in [lindex $argv 1]" 0
+        report $name 0 "no $bench run at ff_hot in $folder" 0
     } else {
-        stress_check $post
+        stress_check $post $name
     }
-} elseif {[catch {exec signoff sim signoff/pilot_track.toml function --corner ff_hot 2>@1} output]} {
-    report stress_ff_hot 0 "the function bench did not run at ff_hot: [lindex [split $output \n] end]" 0
-} else {
-    stress_check build/signoff/pilot_track.sim.function/spec/function/ff_hot/post.log
+}
+
+if {$mode eq "--from"} {
+    stress_from [lindex $argv 1] function stress_ff_hot
+    stress_from [lindex $argv 2] mux_function stress_mux_ff_hot
+} elseif {$mode ne "--beside"} {
+    foreach {config bench name} {pilot_track function stress_ff_hot mux_sample_hold mux_function stress_mux_ff_hot} {
+        set out build/own/$bench
+        if {[catch {exec signoff sim signoff/$config.toml $bench --corner ff_hot --out $out 2>@1} output]} {
+            report $name 0 "the $bench bench did not run at ff_hot: [lindex [split $output \n] end]" 0
+        } else {
+            stress_from [file join $out spec] $bench $name
+        }
+    }
 }
 
 # TRIM DAC SPAN ON EVERY CORNER
@@ -107,8 +142,6 @@ proc dac_span_check {} {
     }
     report dac_span $ok "span from code 0 to code 31 at least 20 mV: [join $spans {, }]"
 }
-dac_span_check
-
 # TRIM AFTER SUPPLY DROOP
 # An 8 mV input offset trimmed at 1.98 V, then read with the code kept after the
 # rail falls to 1.62 V, at tt. Also run here in both modes.
@@ -136,8 +169,6 @@ proc droop_check {} {
             $offset [dict get $values offset_1v98_mv] [dict get $values offset_untrimmed_mv] \
             [dict get $values trim_code] [dict get $values trim_half]]
 }
-droop_check
-
 # SWITCH RESISTANCE AND LADDER TAPS AT SS_COLD
 # S2 must stay below the 500 ohm source plus the input switch, S3 under 1 kohm over
 # the output range, and S4 short enough to clear the outputs within track. The ladder
@@ -174,10 +205,52 @@ proc switch_check {log} {
     report switch_ron $ok "ss_cold: [join $parts {, }]"
 }
 
-if {[catch {exec signoff sim signoff/pilot_track.toml switch_res --corner ss_cold 2>@1} output]} {
-    report switch_ron 0 "the switch_res bench did not run at ss_cold: [lindex [split $output \n] end]" 0
+proc switch_run {} {
+    set out build/own/switch_res
+    if {[catch {exec signoff sim signoff/pilot_track.toml switch_res --corner ss_cold --out $out 2>@1} output]} {
+        report switch_ron 0 "the switch_res bench did not run at ss_cold: [lindex [split $output \n] end]" 0
+    } else {
+        switch_check [file join $out spec switch_res ss_cold run.log]
+    }
+}
+
+# RESULTS OF THE CHECKS BESIDE THE SIGNOFF RUN
+# Each line of the log is a report line as printed, the last one the count.
+proc beside_results {path} {
+    global passed failed missed
+    if {![file exists $path]} {
+        report beside_checks 0 "no $path: the checks beside the signoff run did not run" 0
+        return
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![regexp {^beside: (\d+) passed, (\d+) failed, (\d+) missed$} [lindex $lines end] -> good bad listed]} {
+        report beside_checks 0 "$path has no closing count" 0
+        return
+    }
+    foreach line [lrange $lines 0 end-1] {
+        puts $line
+    }
+    incr passed $good
+    incr failed $bad
+    incr missed $listed
+}
+
+if {$mode eq "--from"} {
+    beside_results $beside_log
 } else {
-    switch_check build/signoff/pilot_track.sim.switch_res/spec/switch_res/ss_cold/run.log
+    set counts [list $passed $failed $missed]
+    dac_span_check
+    droop_check
+    switch_run
+    if {$mode eq "--beside"} {
+        lassign $counts passed_before failed_before missed_before
+        set channel [open $beside_log a]
+        puts $channel [format "beside: %d passed, %d failed, %d missed" \
+            [expr {$passed - $passed_before}] [expr {$failed - $failed_before}] [expr {$missed - $missed_before}]]
+        close $channel
+    }
 }
 
 puts "listed misses: $missed"

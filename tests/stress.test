@@ -79,6 +79,17 @@ test worst-empty {no device at all} -body {
     stress::per_device {} $waves
 } -returnCodes error -match glob -result {*no device*}
 
+# WORST OF EACH BLOCK
+set ranked_blocks {{xdut.xamp.xm1 ds 2.05 2.05} {xdut.xcore.x3 gs 2.01 2.01} {xdut.xamp.xm2 dg 1.9 1.9}}
+
+test block-known {one entry a block, the worst of each} -body {
+    stress::per_block $ranked_blocks
+} -result {xdut.xamp {xdut.xamp.xm1 ds 2.05 2.05} xdut.xcore {xdut.xcore.x3 gs 2.01 2.01}}
+
+test block-order {the same worst entries when the list comes in reverse} -body {
+    dict get [stress::per_block [lreverse $ranked_blocks]] xdut.xamp
+} -result {xdut.xamp.xm1 ds 2.05 2.05}
+
 # RAW FILES
 test raw-known {columns by name, unwanted ones left out} -setup {
     set path [file join [temporaryDirectory] known.raw]
