@@ -52,21 +52,31 @@ check: logic
 signoff: layout
 	$(SIGNOFF) run signoff/sampler_core.toml
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/mux_sample_hold.toml
 
 # The drawn core is judged on its own first, then simulated in every bench of the
-# whole circuit. The own checks read the benches of that run.
+# whole circuit, with and without the multiplexer. The two configurations and the
+# own checks that need no signoff run go side by side, and the stress checks then
+# read the function and mux_function runs.
 test: logic layout test-tcl
+	@mkdir -p build/own
 	status=0; \
+	tclsh tests/own_checks.tcl --beside > build/own/beside.out 2>&1 & beside=$$!; \
 	$(SIGNOFF) run signoff/sampler_core.toml || status=1; \
+	$(SIGNOFF) run signoff/mux_sample_hold.toml > build/own/mux_sample_hold.log 2>&1 & mux=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	tclsh tests/own_checks.tcl --from build/signoff/pilot_track/spec || status=1; \
+	wait $$mux || status=1; \
+	cat build/own/mux_sample_hold.log; \
+	wait $$beside; \
+	tclsh tests/own_checks.tcl --from build/signoff/pilot_track/spec build/signoff/mux_sample_hold/spec || status=1; \
 	exit $$status
 
 clean:
 	rm -rf build
 
 # CROSSINGS
-# Outside CI: each block's shortest benches at the crossings of the specification's ranges.
+# Outside CI: each block's shortest benches at the crossings of the specification's
+# ranges, and fast and cold at 1.98 V, where logic overshoot is largest.
 CROSSING_BENCHES := function stability startup
 
 crossings: layout
@@ -74,6 +84,7 @@ crossings: layout
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold > build/crossings/$$bench.ss_cold.log 2>&1; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 > build/crossings/$$bench.ff_hot_1v62.log 2>&1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=-20 > build/crossings/$$bench.ff_cold.log 2>&1; \
 	  $(SIGNOFF) sim crossings/passives.toml $$bench --corner ss_cold_low_rc,ff_hot_high_rc > build/crossings/$$bench.passives.log 2>&1; \
 	done; \
 	grep -h -E '^(row|[a-z_]+ (ss|ff))' build/crossings/*.log
