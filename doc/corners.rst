@@ -4,17 +4,19 @@ Corner runs outside CI
 Crossings
 ---------
 The shortest benches of the whole circuit were run at the crossings of the
-specification's ranges with ``make crossings`` on the committed circuits (extracted
-sampler core, the other leaves schematic). It runs, for each of ``function``,
-``stability`` and ``startup``:
+specification's ranges with ``make crossings`` on the sampler core as drawn with the
+bootstrap driver split out (extracted core, the other leaves schematic). It runs, for
+each of ``function``, ``stability`` and ``startup``:
 
 - ``signoff sim signoff/pilot_track.toml BENCH --corner ss_cold``
 - ``signoff sim signoff/pilot_track.toml BENCH --corner ff_hot --at vdd=1.62``
+- ``signoff sim signoff/pilot_track.toml BENCH --corner ff_hot --at temp=-20``
 - ``signoff sim crossings/passives.toml BENCH --corner ss_cold_low_rc,ff_hot_high_rc``
 
-The last two corners put the passives against the transistors: ss at 1.62 V and -20 C
-with low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. Every row
-held, so no block needed mending and no case was added as a row.
+The third is fast and cold at 1.98 V (ff_cold), where the logic edges are fastest.
+The last two corners put the passives against the transistors: ss at 1.62 V and
+-20 C with low resistors and capacitors, and ff at 1.98 V and 85 C with high ones.
+Every row held, so no block needed mending and no case was added as a row.
 
 .. list-table::
    :header-rows: 1
@@ -24,29 +26,42 @@ held, so no block needed mending and no case was added as a row.
      - ``pm_diff_deg`` (at least 60)
      - ``pm_cm_deg`` (at least 50)
      - ``cm_err_mv`` (at most 20)
+     - Worst stress pair (V)
    * - ss_cold
-     - 0.149
+     - 0.120
      - 80.1
      - 79.0
-     - 0.18
+     - 0.19
+     - 1.7153
    * - ff_hot at 1.62 V
-     - 0.268
+     - 0.168
      - 75.9
      - 86.5
-     - 0.31
+     - 0.32
+     - 1.6787
+   * - ff_cold (ff_hot at -20 C)
+     - 0.070
+     - 77.0
+     - 86.9
+     - 0.09
+     - 2.0477
    * - ss_cold, low passives
-     - 0.206
+     - 0.150
      - 77.1
      - 78.9
      - 0.26
+     - 1.7143
    * - ff_hot, high passives
-     - 0.155
+     - 0.077
      - 78.9
      - 87.2
      - 0.62
+     - 2.0419
 
-The stress figure of the ``function`` post script at ff_hot with high passives is
-2.0285 V, the same miss as at ff_hot (``signoff/pending``).
+The stress check limit of 1.98 V is missed at both 1.98 V crossings, as at ff_hot
+(2.0416 V, ``signoff/pending``). At ff_cold the worst pair of each block is 2.0477 V in
+the sampler core (the first delay-line stage of a driver), 2.0172 V in ``cmfb``,
+1.9966 V in ``flip_switches``, 1.9815 V in ``trim_dac`` and 1.9803 V in the OTA.
 
 Mismatch off the typical corner
 -------------------------------
@@ -105,3 +120,62 @@ from -5.9 to +2.1 mV against ``vcmo`` over the samples, inside the 20 mV that th
 record start allows. Mismatch moves SFDR by about 1 dB around the nominal figure
 (106.1 dB at tt, 101.0 dB at ss_cold), so the specification's 68 dB keeps its margin
 under mismatch at both corners.
+
+Record start at other tones and sources
+---------------------------------------
+The ``sfdr`` deck was run at bins 3, 15 and 31 of 64 with 500 ohm and 1 kohm sources
+at the four corners, on the sampler core as drawn before the bootstrap driver was
+split out, with ``signoff sim`` on variant decks that add a source-resistor
+parameter (the tone bins from ``sweeps/variants.tcl tone``). These runs used a first
+version of the present criterion (references and the 20 mV bound only), and the
+start of the present criterion was computed from each run's per-cycle dump; it is
+the same cycle in every run. Each cell gives the record start cycle and the SFDR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, source
+     - Bin 3
+     - Bin 15
+     - Bin 31
+   * - tt, 500 ohm
+     - 19, 106.7 dB
+     - 19, 106.6 dB
+     - 19, 106.1 dB
+   * - tt, 1 kohm
+     - 19, 106.6 dB
+     - 19, 106.3 dB
+     - 19, 105.4 dB
+   * - ss_cold, 500 ohm
+     - 19, 101.3 dB
+     - 19, 101.3 dB
+     - 19, 101.0 dB
+   * - ss_cold, 1 kohm
+     - 19, 101.2 dB
+     - 19, 101.2 dB
+     - 19, 100.9 dB
+   * - ss_hot, 500 ohm
+     - 20, 93.3 dB
+     - 20, 93.2 dB
+     - 19, 93.0 dB
+   * - ss_hot, 1 kohm
+     - 20, 93.2 dB
+     - 20, 93.1 dB
+     - 19, 92.8 dB
+   * - ff_hot, 500 ohm
+     - 19, 110.9 dB
+     - 19, 110.6 dB
+     - 19, 110.2 dB
+   * - ff_hot, 1 kohm
+     - 19, 110.0 dB
+     - 19, 109.6 dB
+     - 19, 109.2 dB
+
+The product deck itself, with the present criterion, started at cycle 19 at every
+corner with the same bin-31 figures, and the tone variant at tt started at cycle 19
+at bins 3 and 15 (106.72 and 106.58 dB). At ss_cold the start-up is still refused:
+``vcmi`` moved 113 mV over the 8 cycles before cycle 8 and 63.9 uV before cycle 18.
+Note that ``vcmi`` follows the square of the held signal, so it moves with the tone,
+by up to 43.3 uV over 8 cycles at bin 31 (ss_hot, 500 ohm) against the 50 uV that the
+start allows. Mismatch or a lower supply that adds to it would stop the record. The
+start does not come earlier than cycle 19, so the 90 us transient stays.

@@ -8,11 +8,16 @@ its source. The bottom plates are released first, and in hold the capacitors are
 flipped around a folded-cascode OTA, so the held output equals the sampled input with
 no capacitor ratio in the gain. A switched-capacitor CMFB sets the output common mode.
 A 5-bit current DAC with a half and a quarter cell in the OTA's folding nodes trims
-the offset, set at power-up by ``trim_sar`` with the inputs shorted.
+the offset, set at power-up by ``trim_sar``. An eight-channel multiplexer of
+bootstrapped gate cells, timed by the sampler's own bootstrap drivers, sits in front
+of the sampler, and ``channel_sequencer`` picks its channel on every rising edge of
+``hld``. The power-up trim runs through the multiplexer's short, so the host shorts
+no input.
 
-The sampler core (both switches and the four sampling capacitors, 2x2 common-centroid)
-is drawn in Magic and its extracted netlist is used in every transistor figure below.
-The OTA, switches, CMFB and DAC are schematic with estimated wire loads.
+The sampler core (both bootstrap drivers, both gate cells and the four sampling
+capacitors, 2x2 common-centroid) is drawn in Magic and its extracted netlist is used
+in every transistor figure below. The OTA, switches, CMFB, DAC and multiplexer are
+schematic with estimated wire loads.
 
 Pins
 ----
@@ -43,9 +48,81 @@ Pins
      - supply
      - 1.62 to 1.98 V
 
-``trim_sar`` has ``clk`` (rising edge of ``trk``), ``rst_n``, ``cmp`` (the host
-comparator's decision, 1 when the held output is above its threshold) as inputs and
-``trim[4:0]``, ``half``, ``quarter``, ``cal_busy`` and ``done`` as outputs.
+With the multiplexer (``mux_sample_hold``), ``inp`` and ``inn`` are replaced by
+these pins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``in0p``, ``in0n`` to ``in7p``, ``in7n``
+     - in
+     - eight differential channels, 1.4 Vpp around VDD/2, each from a 500 ohm source
+   * - ``sel0`` to ``sel7``
+     - in
+     - one-hot channel select from ``channel_sequencer``, moved only on the rising
+       edge of ``hld``
+   * - ``short``
+     - in
+     - joins the two multiplexer outputs and ties them to VDD/2 while every channel
+       is deselected
+
+The logic top ``pilot_logic`` holds ``trim_sar`` and ``channel_sequencer``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``trk``
+     - in
+     - clock of ``trim_sar`` (rising edge)
+   * - ``hld``
+     - in
+     - clock of ``channel_sequencer`` (rising edge)
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``cmp``
+     - in
+     - host comparator decision, 1 when the held output is above its threshold
+   * - ``mask[7:0]``
+     - in
+     - channels of the scan
+   * - ``fixed``, ``channel[2:0]``
+     - in
+     - hold ``channel`` instead of scanning, also outside the mask
+   * - ``trim[4:0]``, ``half``, ``quarter``
+     - out
+     - trim code to the sample-and-hold
+   * - ``cal_busy``, ``done``
+     - out
+     - trim search running, trim search finished
+   * - ``sel[7:0]``, ``short``
+     - out
+     - to the multiplexer, exactly one of them high
+   * - ``held_channel[2:0]``, ``held_valid``
+     - out
+     - channel of the sample in the present hold, and whether it is data
+
+Channel selection and timing
+----------------------------
+``channel_sequencer`` registers ``sel`` and ``short`` on the rising edge of ``hld``,
+10 ns after ``trk`` falls, when every gate of the last track has been discharged.
+The selection is then steady from before the next track starts until its turn-off
+has finished, so no two channels are ever on together. The short is selected while
+``cal_busy`` is high and while the mask is empty. Otherwise ``fixed`` holds
+``channel``, or the scan steps to the next channel of the mask in rising order and
+wraps. ``mask``, ``fixed`` and ``channel`` must be steady from 10 ns after ``trk``
+rises until the ``hld`` edge.
+
+``held_channel`` and ``held_valid`` follow the selection one ``hld`` edge later, so
+during a hold they name the channel that the last track sampled. The cycle in which
+``cal_busy`` falls still samples the short: the host must take a sample as data only
+while ``held_valid`` is high.
 
 Electrical characteristics
 --------------------------

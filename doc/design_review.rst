@@ -10,7 +10,9 @@ outside CI with a copy of the deck whose source resistors were silent, the track
 smaller loss than the review's case because S2 (3.2 kohm) dominates the track
 resistance here. The plan was read
 once more after the first circuit, which added R15 to R20, and R21 to R24 came
-from the model, logic and sweep runs. The last column names the test or run that covers each finding,
+from the model, logic and sweep runs. The multiplexer section of the plan was
+reviewed with the sampler's circuits, failure notes and CPU notes, which added R25
+to R29. The last column names the test or run that covers each finding,
 or says that it is still planned.
 
 .. list-table::
@@ -215,15 +217,17 @@ or says that it is still planned.
        chosen on noise (102.4 uV at x = 0.13 against 100.7 uV at 0.05).
      - ``make sweep-x`` (``doc/sweeps.rst``).
    * - R23
-     - The ``sfdr`` record start allows the output common mode 0.5 mV over 8
-       cycles. The tone itself moves it by up to 0.9 mV late in the window at
-       1.62 V, and at bins 3 and 15 the start was never reached. The records of
-       the row start at cycles 19 to 20 today, while that motion is under 0.5 mV.
+     - The ``sfdr`` record start allowed the held common mode 0.5 mV over 8
+       cycles. The tone itself moves it by up to 1.95 mV over 8 cycles at bins 3
+       and 15, so at those bins, and with other source impedances, the start was
+       never reached.
      - medium
-     - Not changed in the row's deck. The tone-bin variant of the sweep allows
-       2 mV. A criterion that ignores the tone's own common-mode pattern is
-       still to be written.
-     - ``sfdr`` rows (record start printed); ``make sweep-frequency-transistors``.
+     - The settling of the output common mode is judged at 520 ns of each cycle,
+       in track, where S4 shorts the outputs and the tone does not reach it. The
+       held common mode keeps only its 20 mV bound against ``vcmo``.
+     - ``sfdr`` rows (record start printed); ``sfdr`` at bins 3, 15 and 31 with
+       500 ohm and 1 kohm sources at every corner, outside CI
+       (``doc/corners.rst``).
    * - R24
      - A slip in the OTA hardly moves the model's SNDR. The hold loop divides the
        OTA's nonlinearity by its gain and the 85 C noise sets the SNDR near
@@ -234,4 +238,53 @@ or says that it is still planned.
        correct. The main switch gate on the clock buffer instead of the boosted
        gate gives r2 of 25,300 ohm/V^2 at tt and a model SNDR of 38.3 to 63.6 dB.
      - planted fault ``main_gate_on_clock`` (``model_sndr`` row at every corner).
-
+   * - R25
+     - With ``sel`` registered on the falling edge of ``trk``, the select moved a
+       few hundred ps after the edge, before the leaving gate's discharge was
+       enabled. The leaving gate was isolated near 3.17 V (2.8 V across its
+       cascode) and the entering cell got the still-high boost with its plate
+       reset, so two channels conducted for about 1 ns.
+     - high
+     - ``sel`` and ``short`` are registered on the rising edge of ``hld``, 10 ns
+       after ``trk`` falls, when every gate has been discharged.
+     - logic-bench cases that ``sel`` moves only on the ``hld`` rise;
+       ``mux_change`` row; own check ``stress_mux_ff_hot`` on the ff_hot
+       ``mux_function`` run, which reads the leaving, entering and every
+       deselected cell.
+   * - R26
+     - Nine reset devices on one shared ``reset`` net pulled up only by the weak
+       follower would make the reset edge about 9 times slower against an
+       unchanged delay line, and a CMOS buffer would take ``reset`` to the full
+       VDD and sharpen the slow ``boost`` edge.
+     - high
+     - Only the logic-level timing is shared (clock buffers, delay line, ready
+       chain). Every edge-shaping stage stays in each gate cell at its old size,
+       and the ready chain is timed from a replica of a selected cell with the
+       wire loads of a cell's tracks.
+     - own check ``stress_ff_hot`` on the redrawn core;
+       ``signoff/sampler_core.toml``; every row of ``signoff/pilot_track.toml``;
+       ``mux_held`` and ``mux_change`` at every corner with nine gate cells on
+       each driver output.
+   * - R27
+     - Fourteen deselected cells with the 5.85 uA hold bias of a selected one add
+       0.157 mW at tt against a budget of 0.05 mW.
+     - medium
+     - The hold device is switched by a NAND of ``ready3`` and ``sel``, and a
+       deselected cell has only a 0.42/20 um pull-up.
+     - ``mux_power_added`` row at tt.
+   * - R28
+     - Four new benches at four corners on a circuit about 50% larger add 46 to
+       69 CPU-minutes and take CI past its 30 min of wall time.
+     - medium
+     - Isolation is linear and is measured on a 16-sample record at two corners,
+       the change error and the trimmed offset come from the ``mux_function`` run,
+       and the two configurations run side by side in CI.
+     - CI wall time in the README; ``doc/cpu.rst``.
+   * - R29
+     - The cycle in which ``cal_busy`` falls still samples the short, while the
+       host sees ``cal_busy`` low and takes the hold as data.
+     - medium
+     - The sequencer gives ``held_channel`` and ``held_valid``, and the host takes
+       a sample as data only while ``held_valid`` is high.
+     - logic-bench cases at the end of the search; ``mux_function`` checks
+       ``held_valid`` low on the hold that sampled the short.

@@ -85,10 +85,11 @@ The ``startup`` bench reads 0.27 mV at tt.
 
 Bootstrap stress at ff_hot
 --------------------------
-Every terminal pair of every ``sampler_core`` device must stay within 1.98 V. The own
+Every terminal pair of every device must stay within 1.98 V. The own
 check reads the ``function`` bench at ff_hot, whose input common mode sits 50 mV high.
-Three attempts are recorded. The figures of the third come from that check; the first
-two were measured on the sampler alone with a 20 ps step, outside CI.
+Six attempts are recorded. The figures of the third come from that check, the first
+two were measured on the sampler alone with a 20 ps step outside CI, and the last
+three were made on the redrawn core.
 
 1. The first cut put 2.8 V across the gate pull-down cascode at turn-off. Turn-off is
    now sequenced: the bottom plate is pulled down first, so the gate falls to about
@@ -105,11 +106,51 @@ two were measured on the sampler alone with a 20 ps step, outside CI.
    The boosted path now reads 1.9666 V at ff_hot. It costs about 9 uA per switch in
    hold (the ``power`` bench reads 0.186 mW at tt).
 
-The worst pair is now 2.0157 V, the drain of a delay-line inverter kicked past its
-rail through its gate-drain capacitance. At VDD = 1.98 V any overshoot of a
-rail-connected node exceeds the limit, and slowing the inverters does not shrink the
-kick, which scales with that capacitance, the pull-up resistance and the input slope.
-The check stays unmet and listed in ``signoff/pending``.
+The worst pair was then 2.0157 V on the schematic and 2.0285 V on the first drawn
+core, the output of a delay-line inverter kicked past its rail by its routing. At
+VDD = 1.98 V any overshoot of a rail-connected node exceeds the limit.
+
+When the core was drawn again with the bootstrap driver split from the gate cells,
+the delay line moved into the driver cell, away from every boosted track. Three more
+attempts were made against the logic nodes of the gate cell, which now carry the
+worst pair. Their figures come from ``signoff sim signoff/pilot_track.toml function
+--corner ff_hot`` on the extracted core.
+
+4. The redrawn core with its channels packed (0.8 um pitch) read 2.1328 V: the
+   bottom plate dipped 0.28 V below vss (see the next note), and the local
+   ``discharge`` node overshot to 2.088 V, kicked by the ``ck`` track beside it
+   (4.3 fF between them). With the replica fixed, the gate cell's tracks were put
+   on a 1.2 um pitch, which read 2.0666 V, still on ``discharge``.
+5. The select stage that makes ``ck`` was made weaker (1.68 um series PMOS, 0.42 um
+   NMOS) so that its edges are slower. ``discharge`` then read 2.0526 V, and the
+   static ``seln`` node, which the clock kicks through the stacks it gates, became
+   the worst pair at 2.0667 V. Its inverter was made stronger with 15 fF on its
+   output (2.0517 V).
+6. The series pull-up of the discharge enable was doubled to 2 um, so that it holds
+   ``discharge`` harder against the ``ck`` kick, which read 2.0416 V. Leaving the
+   tracks next to ``ck``, ``ckn`` and ``dlyn`` empty instead read 2.0555 V, on the
+   driver's ``ready`` outputs, and was not kept.
+
+The check reads every device of the whole circuit and prints the worst pair of each
+block. At ff_hot the ``cmfb`` clock buffers read 2.0118 V and ``flip_switches``
+1.9916 V, so the stress row stays unmet at 2.0416 V (boosted path 1.9898 V) and is
+listed in ``signoff/pending``.
+
+Bootstrap driver split from the gate cells
+------------------------------------------
+The clock buffers, the delay line and the ready chain moved into ``bootstrap_driver``,
+which times the sampler's gate cell and the eight channel gate cells of its side.
+The ready chain now starts from a replica of a selected cell's select stages,
+discharge enable and boost stage.
+
+- On the schematic, the select device of the hold bias sat between ``vdd`` and the
+  hold device. The faster ``ready2`` edge of the driver kicked the node between them
+  0.2 V above the rail (2.1858 V at ff_hot). It now sits on the cascode side.
+- On the first drawing the replica's nets were short while a cell's ``ck``,
+  ``discharge`` and ``boost`` tracks span its row and carry 12 to 16 fF more. The
+  ready chain released the bottom plate while the real ``boost`` was still at
+  1.2 V, so the plate dipped to -0.285 V at ff_hot and the pass pull-up saw 2.133 V.
+  MOS loads of the same capacitance on the replica nets bring the dip to -25 mV.
 
 SFDR record inside a start-up transient
 ---------------------------------------
@@ -204,8 +245,24 @@ In ``make sweep-supply`` the transmission-gate baseline wrote a figure at only 4
 tone's second harmonic aliased to bin 2) against the 50 uV of the record start. In
 ``make sweep-frequency-transistors`` bins 3 and 15 wrote no record at first, because
 the tone moves the held common mode by 0.9 to 1.45 mV over 8 cycles. The tone deck
-now allows 2 mV. The baseline figure at 1.62 V came from a copy that allows ``vcmi``
+then allowed 2 mV (see the next note for the fix in the product deck). The baseline figure at 1.62 V came from a copy that allows ``vcmi``
 500 uV (58.8 dB). The other baseline points are recorded as missing.
+
+Record start that follows the tone
+----------------------------------
+The ``sfdr`` record start still held the common mode of the held samples to 0.5 mV
+over 8 cycles. The tone moves that common mode by up to 1.95 mV over 8 cycles at
+bins 3 and 15 (ss_hot), so at other bins and source impedances the deck wrote no
+record at any corner. The settling of the output common mode is now judged at
+520 ns of each cycle, in track, while S4 shorts the outputs: it reads 207 uV over
+8 cycles at cycle 19 at ss_cold whatever the bin. Every run of bins 3, 15 and 31
+with 500 ohm and 1 kohm sources at the four corners started its record at cycle 19
+or 20 (``doc/corners.rst``).
+
+``run_deck_in`` trusted the exit status of ``ngspice -b``, which stays 0 after a
+failed ``meas`` that keeps its old value. It now scans the log with the same
+procedure as ``run_deck``, which matches "error" only as a word not followed by
+``=``, so a printed figure such as ``op_cm_error_mv`` does not trip it.
 
 Noise deck of the model on the flat core
 ----------------------------------------
@@ -214,7 +271,7 @@ The ``model`` bench first ran the noise deck as written, with DC paths tied to
 signoff maps for a plain deck but not for a command bench, so the paths made new
 floating nodes: the operating point failed with a singular matrix at ``dc_cbn`` and
 ngspice aborted in ``.noise``. The bench now renames the bootstrap nets itself when the
-netlist has no ``bootstrap_switch`` subcircuit. The same run showed that ``echo`` prints
+netlist has no ``bootstrap_gate`` subcircuit. The same run showed that ``echo`` prints
 six digits, 1 uV on a 0.7 V level, too coarse for the staircase fit; the block deck
 prints its figures with ``print`` and ``numdgt`` at 12.
 

@@ -266,13 +266,11 @@ distortion that grows with the input frequency at this level. Bin 31 reads the s
 106.09 dB as the product deck at tt and 1.8 V in the supply sweep, with the record
 starting at the same cycle.
 
-The first run used the product's record start unchanged, and bins 3 and 15 wrote no
-record. The product deck lets the held common mode move 0.5 mV over 8 cycles, but at
-bins 3 and 15 the tone moves it by 0.9 to 1.45 mV within 8 cycles once the
-references have settled. At bin 31 the
-same motion aliases to bin 2 and is slow, so it stays under 0.5 mV around cycle 20.
-The tone deck now allows 2 mV for the common mode, while ``vcmi`` and ``vcmo`` keep
-their 50 uV. With that, every bin started its record at cycle 19.
+The first run used the product's record start of that time unchanged, and bins 3
+and 15 wrote no record, because the tone moved the held common mode by 0.9 to
+1.45 mV within 8 cycles against the 0.5 mV that the start allowed. The record start
+now judges the common mode in track, which the tone does not reach, and every bin
+starts its record at cycle 19 with the product deck itself.
 
 Not run
 -------

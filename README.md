@@ -2,27 +2,35 @@
 
 pilot-track is a fully differential bootstrapped sample-and-hold for the 12-bit, 1 MS/s
 multiplexed ADC of a wearable biopotential monitor, on SKY130 with 1.8 V devices, a 1.62
-to 1.98 V supply and a -20 to 85 C range. Each input charges a 3 pF MIM sampling
-capacitor through a constant-Vgs bootstrapped switch. In hold the capacitors are flipped
-around a folded-cascode OTA, so the held output equals the sampled input with no
-capacitor ratio in the gain. A switched-capacitor CMFB sets the output common mode, and a
-5-bit current DAC in the OTA's folding nodes trims the offset, set once at power-up by a
-small successive-approximation search in SystemVerilog.
+to 1.98 V supply and a -20 to 85 C range, with a companion eight-channel multiplexer in
+front of it. Each input charges a 3 pF MIM sampling capacitor through a constant-Vgs
+bootstrapped switch. In hold the capacitors are flipped around a folded-cascode OTA, so
+the held output equals the sampled input with no capacitor ratio in the gain. A
+switched-capacitor CMFB sets the output common mode, and a 5-bit current DAC in the
+OTA's folding nodes trims the offset, set once at power-up by a small
+successive-approximation search in SystemVerilog. The multiplexer's channel switches
+are bootstrapped gate cells of the same design, timed by the sampler's two bootstrap
+drivers, and a sequencer in SystemVerilog picks the channel on every rising edge of
+`hld`.
 
 ```
- inp ─[500 Ω]─ bootstrap_switch ─ botp ─┤Cs+ 3 pF├─ sump ──► OTA inn     OTA outp ─┬─ 1 pF ─┬─ 2 pF host
- inn ─[500 Ω]─ bootstrap_switch ─ botn ─┤Cs− 3 pF├─ sumn ──► OTA inp     OTA outn ─┴─ 1 pF ─┴─ 2 pF host
+ in0p ─[500 Ω]─ bootstrap_gate (sel0) ─┐
+   ...                                  ├─ muxp ─ bootstrap_gate ─ botp ─┤Cs+ 3 pF├─ sump ──► OTA inn     OTA outp ─┬─ 3 pF ─┬─ 2 pF host
+ in7p ─[500 Ω]─ bootstrap_gate (sel7) ─┘   short: muxp ↔ muxn, tied to VDD/2              (n side the same)  OTA outn ─┴─ 3 pF ─┴─ 2 pF host
+ bootstrap_driver (one a side, in the sampler core): clock buffers, delay line, ready chain → every bootstrap_gate of its side
    S2 (trke): sump, sumn → vcmi     S3 (hld): botp → outp, botn → outn     S4 (trk): outp ↔ outn
-   cmfb (SC, refreshed in trk) → OTA output sinks     trim_dac → foldp, foldn     trim_sar ← cmp
+   cmfb (SC, refreshed in trk) → OTA output sinks     trim_dac → foldp, foldn
+   pilot_logic: trim_sar (trk) ← cmp, channel_sequencer (hld) → sel[7:0], short, held_channel, held_valid
 ```
 
-The sampler core (both bootstrapped switches and the four sampling capacitors) is drawn
-by a Magic script, passes DRC and LVS, and its extracted netlist stands in every bench
-of the whole circuit. The other four leaves are schematic with estimated wire loads.
-A real-number SystemVerilog model takes its parameters from block runs at each corner,
-and `trim_sar` has a self-checking testbench around it and goes through the stock
-OpenROAD flow. The datasheet is `doc/datasheet.rst`. What is not met or not built is
-listed in `signoff/pending`, which CI prints.
+The sampler core (both bootstrap drivers, both gate cells and the four sampling
+capacitors) is drawn by a Magic script, passes DRC and LVS, and its extracted netlist
+stands in every bench of the whole circuit. The other leaves, the multiplexer
+included, are schematic with estimated wire loads. A real-number SystemVerilog model
+takes its parameters from block runs at each corner, and the logic top has a
+self-checking testbench around it and goes through the stock OpenROAD flow. The
+datasheet is `doc/datasheet.rst`. What is not met or not built is listed in
+`signoff/pending`, which CI prints.
 
 ## Results
 
@@ -77,13 +85,24 @@ its row. Runs outside CI are in `doc/corners.rst`.
 
 | Cell | File | Ports |
 |---|---|---|
-| `sampler_core` | `circuits/sampler_core.spice`, `circuits/bootstrap_switch.spice` | `inp inn botp botn sump sumn trk vdd vss` |
+| `sampler_core` | `circuits/sampler_core.spice`, `circuits/bootstrap_driver.spice`, `circuits/bootstrap_gate.spice` | `inp inn botp botn sump sumn trk ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd vss` |
 | `flip_switches` | `circuits/flip_switches.spice` | `botp botn sump sumn outp outn vcmi trk trke hld vdd vss` |
 | `ota` | `circuits/ota.spice` | `inp inn outp outn cmfb foldp foldn vbn ibias vdd vss` |
 | `cmfb` | `circuits/cmfb.spice` | `outp outn cmfb vcmi vbn trk hld vdd vss` |
 | `trim_dac` | `circuits/trim_dac.spice` | `foldp foldn trim4 trim3 trim2 trim1 trim0 half quarter vbn vdd vss` |
-| `sample_hold` | `circuits/sample_hold.spice` | `inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias vdd vss` |
+| `channel_mux` | `circuits/channel_mux.spice`, `circuits/bootstrap_gate.spice` | `in0p in0n` to `in7p in7n`, `outp outn sel0` to `sel7`, `short ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd vss` |
+| `sample_hold` | `circuits/sample_hold.spice` | `inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd vss` |
+| `mux_sample_hold` | `circuits/mux_sample_hold.spice` | `in0p in0n` to `in7p in7n`, `outp outn trk trke hld trim4` to `trim0`, `half quarter ibias sel0` to `sel7`, `short vdd vss` |
 | `trim_sar` | `logic/trim_sar.sv` | `clk rst_n cmp trim[4:0] half quarter cal_busy done` |
+| `channel_sequencer` | `logic/channel_sequencer.sv` | `clk rst_n mask[7:0] fixed channel[2:0] cal sel[7:0] short held_channel[2:0] held_valid` |
+| `pilot_logic` | `logic/pilot_logic.sv` | `trk hld rst_n cmp mask[7:0] fixed channel[2:0] trim[4:0] half quarter cal_busy done sel[7:0] short held_channel[2:0] held_valid` |
+
+`bootstrap_driver` holds the logic-level timing of a side (clock buffers, the six-stage
+delay line and the ready chain, timed from a replica of a selected gate cell), and
+`bootstrap_gate` everything that shapes a boosted edge, with one select stage. A
+deselected gate cell gets no boost, holds its gate and body at `vss` and its bottom
+plate reset, and has only a weak hold bias. The sampler's two gate cells have their
+select tied high.
 
 The clocks come from the host: `trk` high from 0 to 530 ns, `trke` from 0 to 525 ns and
 `hld` from 540 to 990 ns of each 1 us cycle. The host samples the outputs and strobes
@@ -98,6 +117,16 @@ keeping a bit while the comparator reads at or below its threshold. It then turn
 on the 106th rising edge of `trk` after reset, against 22 edges with one vote. An
 unknown `cmp` reads as 0.
 
+`channel_sequencer` runs on the rising edge of `hld`, 10 ns after `trk` falls, when
+every gate of the last track has been discharged, so the selection never moves while a
+gate is boosted. It selects the short while `cal` (`trim_sar`'s `cal_busy`) is high and
+while the mask is empty, holds `channel` while `fixed` is high, and otherwise steps
+through the channels of `mask` in rising order. `held_channel` and `held_valid` tell
+the host which channel the sample in the present hold came from. The cycle in which
+`cal_busy` falls still samples the short, so the host takes a sample as data only
+while `held_valid` is high. The power-up trim runs through the short, so the host
+shorts no input.
+
 The DAC unit is a 1.2/18 lvt device mirrored from `ibias`. The upper four bits are 15
 thermometer segments of two units, the LSB one unit, the half cell two units in series
 and the quarter cell four. Each folding node draws exactly 16 units at every code, and
@@ -108,14 +137,16 @@ the OTA's DAC leg stands for them with the same unit.
 - `make main` runs the whole circuit at the typical corner (the `function` bench).
 - `make test` builds the logic and the sampler core layout from source, runs the Tcl
   tests, then `signoff run` on `signoff/sampler_core.toml` (DRC, LVS, extraction and the
-  switch on-resistance row) and on `signoff/pilot_track.toml`, then the own checks.
+  switch on-resistance row), on `signoff/pilot_track.toml` and on
+  `signoff/mux_sample_hold.toml`, with the own checks that need no signoff run beside
+  them, and then the stress checks, which read the `function` and `mux_function` runs.
   CI (`.ci/run`) runs exactly this and prints `signoff/pending`.
 - `make sim BENCH=noise CORNER=ff_hot` runs one bench at one corner while designing.
 - `make layout` writes `build/layout/sampler_core.gds`, and `make layout-picture`
   redraws `doc/sampler_core_layout.png` from it.
 - `make crossings` runs `function`, `stability` and `startup` at the crossings of the
-  specification's ranges, outside CI (`doc/corners.rst`).
-- `make flow` runs the stock OpenROAD flow on `trim_sar` (the `trim_flow` bench).
+  specification's ranges and at ff_cold, outside CI (`doc/corners.rst`).
+- `make flow` runs the stock OpenROAD flow on `pilot_logic` (the `trim_flow` bench).
 - `make sweeps` runs the sweeps outside CI: `sweep-x`, `sweep-frequency-model`,
   `sweep-frequency-transistors` and `sweep-supply` (`doc/sweeps.rst`, `doc/model.rst`).
   `make spectrum-data` and `make plots` redraw the datasheet's plots from `doc/data/`.
@@ -134,13 +165,13 @@ failed is listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file |
-| `benches/` | ngspice decks, the command benches (`offset`, droop, `model`, `model_agree`, `trim_logic`, `trim_flow`), the spectrum, noise and stress code |
-| `logic/` | `trim_sar.sv` and its d_cosim wrapper |
+| `benches/` | ngspice decks, the command benches (`offset`, droop, `model`, `model_agree`, `trim_logic`, `trim_flow`, `mux_power`), the spectrum, noise and stress code |
+| `logic/` | `trim_sar.sv`, `channel_sequencer.sv`, the top `pilot_logic.sv` and their d_cosim wrappers |
 | `model/` | `sample_hold.sv`, the real-number model, and the configuration of its frequency sweep |
-| `flow/` | the OpenROAD-flow-scripts configuration and SDC of `trim_sar` |
+| `flow/` | the OpenROAD-flow-scripts configuration and SDC of `pilot_logic` |
 | `sweeps/` | the transistor sweeps outside CI and the transmission-gate baseline |
 | `layout/` | `sampler_core.tcl`, the Magic script of the sampler core |
-| `signoff/` | `pilot_track.toml`, `sampler_core.toml`, the locked limits, `pending` |
+| `signoff/` | `pilot_track.toml`, `sampler_core.toml`, `mux_sample_hold.toml`, the locked limits, `pending` |
 | `crossings/` | the configuration of the passives-against-transistors corners |
 | `tests/` | Tcl tests of the spectrum, noise and stress code, own checks, test cases, planted faults |
 | `doc/` | datasheet, model, sweeps, design review, failures, CPU times, corner runs, plots and their scripts |
