@@ -235,12 +235,13 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - 0.19
      - mV from its reference
      - extracted, ``startup``
-   * - Bootstrapped switch on-resistance, 0.46 to 1.16 V
-     -
-     - 67.4
-     - 69.4
+   * - Bootstrapped switch on-resistance, VDD/2 +- 0.35 V with the common mode
+       50 mV high
+     - 66.5
+     - 66.5
+     - 98.3
      - ohm
-     - extracted, ``signoff/sampler_core.toml`` (tt, ss_cold, ff_hot)
+     - extracted, ``signoff/sampler_core.toml`` (worst at ss_hot)
    * - Trim time from reset
      -
      - 106
@@ -255,13 +256,73 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - routed, ``trim_flow`` (slow and fast corners)
    * - Sampler core area
      -
-     - 28,612
+     - 25,655
      -
      - um2
      - drawn, ``signoff/sampler_core.toml``
 
-Not met: the stress check at ff_hot reads 2.0285 V across one inverter of the
-bootstrap logic against the 1.98 V rating (``signoff/pending``).
+Not met: the stress check at ff_hot reads 2.0503 V on the ready output of a
+bootstrap driver against the 1.98 V rating, and 2.5124 V on the cascode source of a
+selected channel's gate cell in the multiplexer, which is schematic
+(``signoff/pending``).
+
+With the multiplexer
+--------------------
+These figures come from ``signoff/mux_sample_hold.toml`` (the extracted sampler core,
+the multiplexer and the other leaves schematic) at the same corners, with the logic
+top in d_cosim where the sequencer selects the channel. The ``mux_function`` figures
+are from the clean-clone CI run, and the others from single ``signoff sim`` runs of
+each bench on the committed circuit or the one before its last change, as
+``doc/cpu.rst`` lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 7 36
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Held error of every channel over a full-scale scan, after the trim search
+       through the short
+     - 0.071
+     - 0.071
+     - 0.132
+     - mV
+     - ``mux_held`` (limit 5, worst at ss_hot)
+   * - First sample after a full-scale channel change against a later one
+     - 0.0003
+     - 0.0003
+     - 0.0010
+     - mV
+     - ``mux_change`` (limit 0.15)
+   * - Offset of a channel after the trim search through the short
+     - 0.0031
+     - 0.0031
+     - 0.0132
+     - mV
+     - ``mux_offset`` (limit 0.6, no mismatch)
+   * - SFDR, 1.4 Vpp at bin 31 on one channel, the others at both ends of the range
+     - 93.05
+     - 105.41
+     - 109.42
+     - dB
+     - ``mux_sfdr`` (limit 68, worst at ss_hot)
+   * - Full-scale tone near fs/2 on an off channel, below full scale
+     - 122.4
+     - 122.4
+     - 126.8
+     - dB
+     - ``mux_isolation`` at tt and ss_hot (limit 90)
+   * - Power added by the multiplexer scanning a channel a sample
+     -
+     - 0.025
+     -
+     - mW
+     - ``mux_power_added`` at tt (limit 0.05), 0.226 mW in all against 0.201 mW
+       for the sample-and-hold alone
 
 Switch and OTA noise, and the choice of x
 -----------------------------------------

@@ -5,13 +5,15 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds_file, png_file = sys.argv[1], sys.argv[2]
-width = 1400
+longest = 1000
 
-# Image height follows the cell's aspect ratio
+# The longer side of the image is fixed and the other follows the cell's aspect ratio
 layout = db.Layout()
 layout.read(gds_file)
 outline = layout.top_cell().dbbox()
-height = round(width * outline.height() / outline.width() * 1.1)
+scale = longest / max(outline.width(), outline.height() * 1.1)
+width = round(outline.width() * scale)
+height = round(outline.height() * 1.1 * scale)
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
