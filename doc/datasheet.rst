@@ -176,26 +176,26 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - uV rms
      - extracted, estimate from ``.noise``, ``noise``
    * - Settling error 450 ns into hold after a 1.4 V step
-     - 0.0008
-     - 0.0022
-     - 0.0022
+     - 0.0003
+     - 0.0018
+     - 0.0018
      - mV
      - extracted, ``settle``
    * - Held error over a full-scale staircase
-     - 0.149
-     - 0.168
-     - 0.227
+     - 0.082
+     - 0.082
+     - 0.130
      - mV
      - extracted, ``function``
    * - Offset after trim, worst of 20 samples
      - 0.265
-     - 0.287
+     - 0.286
      - 0.300
      - mV
      - extracted, ``offset`` at tt, and at ss_cold and ff_hot outside CI
    * - Offset before trim, worst of 20 samples
-     - 3.02
-     - 3.06
+     - 2.99
+     - 2.99
      - 3.12
      - mV
      - extracted, ``offset_range``, as above
@@ -230,9 +230,9 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - mW
      - extracted, ``power`` (tt)
    * - Output common mode 10 us after a cold start
-     - 0.06
-     - 0.18
+     - 0.07
      - 0.19
+     - 0.20
      - mV from its reference
      - extracted, ``startup``
    * - Bootstrapped switch on-resistance, VDD/2 +- 0.35 V with the common mode
@@ -270,10 +270,9 @@ With the multiplexer
 --------------------
 These figures come from ``signoff/mux_sample_hold.toml`` (the extracted sampler core,
 the multiplexer and the other leaves schematic) at the same corners, with the logic
-top in d_cosim where the sequencer selects the channel. The ``mux_function`` figures
-are from the clean-clone CI run, and the others from single ``signoff sim`` runs of
-each bench on the committed circuit or the one before its last change, as
-``doc/cpu.rst`` lists.
+top in d_cosim where the sequencer selects the channel, all from the run of
+``signoff/mux_sample_hold.toml`` in the clean-clone run of ``.ci/run`` on commit
+dc9697a.
 
 .. list-table::
    :header-rows: 1
@@ -305,15 +304,15 @@ each bench on the committed circuit or the one before its last change, as
      - mV
      - ``mux_offset`` (limit 0.6, no mismatch)
    * - SFDR, 1.4 Vpp at bin 31 on one channel, the others at both ends of the range
-     - 93.05
-     - 105.41
-     - 109.42
+     - 93.13
+     - 105.63
+     - 109.84
      - dB
      - ``mux_sfdr`` (limit 68, worst at ss_hot)
    * - Full-scale tone near fs/2 on an off channel, below full scale
      - 122.4
      - 122.4
-     - 126.8
+     - 126.5
      - dB
      - ``mux_isolation`` at tt and ss_hot (limit 90)
    * - Power added by the multiplexer scanning a channel a sample

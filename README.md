@@ -34,52 +34,55 @@ datasheet is `doc/datasheet.rst`. What is not met or not built is listed in
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` (`make test`) on the committed
-circuits (28.1 min of wall time on 8 cores), with `signoff run signoff/pilot_track.toml`,
-which ends in SIGNOFF PASS. Every bench simulates the
-extracted sampler core (capacitance only) with the other four leaves schematic, which
-signoff's table and `values.csv` label "schematic" because not every leaf is drawn.
-The full corner table is written to `build/signoff/pilot_track/spec/table.md`.
+Figures are from the clean-clone run of `.ci/run` (`make test`) on commit dc9697a,
+read from its run folders (`build/signoff/*/spec`), with the exceptions named in the
+Status column. Every bench simulates the extracted sampler core (capacitance only)
+with the other leaves schematic, which signoff's table and `values.csv` label
+"schematic" because not every leaf is drawn. The full corner tables are written to
+`build/signoff/pilot_track/spec/table.md` and `build/signoff/mux_sample_hold/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| `function` held error, full-scale staircase | at most 5 mV | 0.168 | 0.149 | 0.227 | 0.204 | met, extracted core |
-| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 106.1 | 101.0 | 93.0 | 110.2 | met, extracted core |
-| `noise`, input-referred, at 85 C | at most 130 uV | 102.4 | 96.9 | 96.9 | 109.1 | met, estimate from `.noise` |
-| `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0022 | 0.0014 | 0.0019 | 0.0008 | met, extracted core |
-| `offset` after trim, 20 samples | at most 0.6 mV | 0.287 | | | | met, extracted core |
-| `offset_range` before trim, 20 samples | at most 10 mV | 3.06 | | | | met, extracted core |
+| `function` held error, full-scale staircase | at most 5 mV | 0.082 | 0.124 | 0.130 | 0.118 | met, extracted core |
+| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | @SFDR@ | met, extracted core |
+| `noise`, input-referred, at 85 C at every corner | at most 130 uV | 102.4 | 96.9 | 96.9 | 109.1 | met, estimate from `.noise` |
+| `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0018 | 0.0010 | 0.0015 | 0.0003 | met, extracted core |
+| `offset` after trim, 20 samples | at most 0.6 mV | 0.286 | | | | met, extracted core |
+| `offset_range` before trim, 20 samples | at most 10 mV | 2.99 | | | | met, extracted core |
 | `pm_hold` | at least 60 deg | 78.3 | 80.1 | 79.3 | 75.9 | met, extracted core |
 | `pm_cm`, worse of hold and track | at least 50 deg | 86.3 | 79.0 | 83.7 | 87.0 | met, extracted core |
 | `power` at 1 MS/s | at most 0.55 mW | 0.200 | | | | met, extracted core |
-| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.18 | 0.18 | 0.19 | 0.06 | met, extracted core |
-| `noise_stretch` | at most 110 uV | 102.4 | 96.9 | 96.9 | 109.1 | met (stretch) |
-| `sfdr_stretch` at tt | at least 74 dB | 106.1 | | | | met, extracted core (stretch) |
-| `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.8 | 74.2 | 74.2 | 73.2 | met, model |
-| `model_agree`, SFDR difference at tt | at most 3 dB | 0.89 | | | | met, model against extracted core |
+| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.19 | 0.19 | 0.20 | 0.07 | met, extracted core |
+| `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | @MODEL@ | met, model |
+| `model_agree`, SFDR difference at tt | at most 3 dB | @AGREE@ | | | | met, model against extracted core |
 | `logic_bench` failures, `logic_reset` unknown outputs | 0, 0 | 0, 0 | | | | met, RTL in Icarus |
-| `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | 3.321, 0.238 | | | | met, routed, slow and fast corners |
-| `flow_violations` | 0 | 0 | | | | met, routed |
+| `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | @FLOW@ | | | | met, routed, slow and fast corners |
+| `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.071 | 0.088 | 0.132 | 0.096 | met, `mux_sample_hold` |
+| `mux_change`, first sample after a full-scale change | at most 0.15 mV | 0.0003 | 0.0006 | 0.0010 | 0.0008 | met, `mux_sample_hold` |
+| `mux_offset`, a channel after the trim through the short | at most 0.6 mV | 0.0031 | 0.0033 | 0.0104 | 0.0132 | met, no mismatch |
+| `mux_sfdr`, bin 31 on one channel, the others at both ends | at least 68 dB | 105.6 | 101.7 | 93.1 | 109.8 | met, `mux_sample_hold` |
+| `mux_isolation`, full-scale tone on an off channel | at least 90 dB | 122.4 | | 126.5 | | met, 16-sample record |
+| `mux_power_added` | at most 0.05 mW | 0.025 | | | | met, 0.226 mW in all |
 
-`signoff run signoff/sampler_core.toml` passes on the drawn core (DRC, LVS, extraction,
-28,612 um2) with the bootstrapped switch on-resistance over 0.46 to 1.16 V at 67.4 ohm
-at tt, 68.7 ohm at ss_cold and 69.4 ohm at ff_hot (at most 150 ohm). Its planted
-fault, the main p-well tied to the switch output, is caught by LVS.
-The three planted faults of `signoff/pilot_track.toml` are caught in the same run: the
-positive summing node on the OTA's non-inverting input by `function_tt`, a short in the
-vote majority of `trim_sar` by `logic_bench`, and the main switch gate wired to the clock
-buffer instead of the boosted gate by `model_sndr`
-(38.3 to 63.6 dB over the corners in the patched-copy runs of `doc/model.rst`).
+`signoff run signoff/sampler_core.toml` passes on the redrawn core (DRC, LVS,
+extraction, 25,655 um2 against 28,612 um2 before the split) with the bootstrapped
+switch on-resistance over each corner's input range at 66.5 ohm at tt, 67.5 ohm at
+ss_cold, 98.3 ohm at ss_hot and 68.9 ohm at ff_hot (at most 150 ohm). Its planted
+fault, the main p-well tied to the switch output, is caught by LVS. The planted faults
+of `signoff/pilot_track.toml` are the positive summing node on the OTA's
+non-inverting input (`function_tt`), a short in the vote majority of `trim_sar`
+(`logic_bench`) and the main switch gate wired to the select clock instead of the
+boosted gate (`model_sndr`, 42.6 dB at tt in a patched copy, `signoff sim ... model`).
+The fault of `signoff/mux_sample_hold.toml`, channel 3's positive gate cell on the
+select line of channel 2, reads 12.0 dB on `mux_isolation` at tt in a patched copy.
 
-The own checks of the same run read a DAC span from code 0 to code 31 of 25.3 mV at tt,
-22.2 mV at ss_cold, 26.9 mV at ss_hot and 29.5 mV at ff_hot, 0.283 mV left after an
-8 mV offset is trimmed at 1.98 V and the rail falls to 1.62 V, and S2, S3 and S4 at
-426, 725 and 5318 ohm at ss_cold. The stress check at ff_hot reads 2.0285 V against
-1.98 V (boosted path 1.969 V) and is listed as unmet. The noise bench gives x = 0.13 at
-tt with the switches at 14% and the OTA at 64% of the noise power. The 3 pF band limit
-per output that meets the noise stretch costs 3 pF of MIM per side over the first cut
-and lowers the GBW from 16.0 to 12.0 MHz at tt, with settling still two orders inside
-its row. Runs outside CI are in `doc/corners.rst`.
+The own checks read the stress of every device of the whole circuit at ff_hot:
+2.0503 V in the `function` run (the ready output of a bootstrap driver, boosted path
+1.9812 V, `cmfb` 2.0116 V, `flip_switches` 1.9916 V) and 2.5124 V in the
+`mux_function` run (the cascode source of a selected channel's gate cell, which is
+schematic). Both are listed as unmet. The noise bench gives x = 0.13 at tt with the
+switches at 14% and the OTA at 64% of the noise power. Runs outside CI are in
+`doc/corners.rst`, and the CPU time of every bench in `doc/cpu.rst`.
 
 ## Blocks
 
