@@ -248,9 +248,9 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      -
      - cycles of ``trk``
      - RTL, ``trim_logic``
-   * - ``trim_sar`` worst setup and hold slack, 5% derate
+   * - ``pilot_logic`` worst setup and hold slack, 5% derate
      -
-     - 3.32, 0.24
+     - 2.95, 0.21
      -
      - ns
      - routed, ``trim_flow`` (slow and fast corners)
@@ -272,7 +272,7 @@ These figures come from ``signoff/mux_sample_hold.toml`` (the extracted sampler 
 the multiplexer and the other leaves schematic) at the same corners, with the logic
 top in d_cosim where the sequencer selects the channel, all from the run of
 ``signoff/mux_sample_hold.toml`` in the clean-clone run of ``.ci/run`` on commit
-dc9697a.
+61cb0f8.
 
 .. list-table::
    :header-rows: 1

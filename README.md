@@ -34,7 +34,7 @@ datasheet is `doc/datasheet.rst`. What is not met or not built is listed in
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` (`make test`) on commit dc9697a,
+Figures are from the clean-clone run of `.ci/run` (`make test`) on commit 61cb0f8,
 read from its run folders (`build/signoff/*/spec`), with the exceptions named in the
 Status column. Every bench simulates the extracted sampler core (capacitance only)
 with the other leaves schematic, which signoff's table and `values.csv` label
@@ -53,10 +53,10 @@ with the other leaves schematic, which signoff's table and `values.csv` label
 | `pm_cm`, worse of hold and track | at least 50 deg | 86.3 | 79.0 | 83.7 | 87.0 | met, extracted core |
 | `power` at 1 MS/s | at most 0.55 mW | 0.200 | | | | met, extracted core |
 | `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.19 | 0.19 | 0.20 | 0.07 | met, extracted core |
-| `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | @MODEL@ | met, model |
+| `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.8 | 74.2 | 74.2 | 73.2 | met, model |
 | `model_agree`, SFDR difference at tt | at most 3 dB | @AGREE@ | | | | met, model against extracted core |
 | `logic_bench` failures, `logic_reset` unknown outputs | 0, 0 | 0, 0 | | | | met, RTL in Icarus |
-| `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | @FLOW@ | | | | met, routed, slow and fast corners |
+| `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | 2.954, 0.215 | | | | met, routed, slow and fast corners |
 | `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.071 | 0.088 | 0.132 | 0.096 | met, `mux_sample_hold` |
 | `mux_change`, first sample after a full-scale change | at most 0.15 mV | 0.0003 | 0.0006 | 0.0010 | 0.0008 | met, `mux_sample_hold` |
 | `mux_offset`, a channel after the trim through the short | at most 0.6 mV | 0.0031 | 0.0033 | 0.0104 | 0.0132 | met, no mismatch |
