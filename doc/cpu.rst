@@ -98,5 +98,9 @@ transient and takes about 2.5 GB of memory for a minute.
 The aim of 30 min of wall time on 8 cores and about 100 CPU-min for the whole CI run
 comes from the CI time limit of 120 min and a later machine that may have only two
 cores. The multiplexer configuration breaks it, and the run is listed under
-``ci_cpu`` in ``signoff/pending``. The clean-clone run of ``.ci/run`` is described in
-the README.
+``ci_cpu`` in ``signoff/pending``. In the clean-clone run of ``.ci/run`` on commit
+61cb0f8 the two configurations ran side by side: ``signoff/mux_sample_hold.toml``
+passed after 62 min of wall time (its rows 3380 s, its fault 352 s), while the
+``sfdr`` runs of ``signoff/pilot_track.toml``, started at the same time, wrote no
+figure within 70 min, against 216 s of CPU alone. ``make test`` now runs the two
+configurations one after the other. That order has not been run as a whole.

@@ -277,8 +277,10 @@ or says that it is still planned.
        69 CPU-minutes and take CI past its 30 min of wall time.
      - medium
      - Isolation is linear and is measured on a 16-sample record at two corners,
-       the change error and the trimmed offset come from the ``mux_function`` run,
-       and the two configurations run side by side in CI.
+       the change error and the trimmed offset come from the ``mux_function`` run.
+       Still over the aim: the configuration costs about 157 CPU-min, and run
+       beside ``pilot_track`` it held the ``sfdr`` transients past their
+       time-out, so the two run one after the other.
      - CI wall time in the README; ``doc/cpu.rst``.
    * - R29
      - The cycle in which ``cal_busy`` falls still samples the short, while the

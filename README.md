@@ -44,7 +44,7 @@ with the other leaves schematic, which signoff's table and `values.csv` label
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | `function` held error, full-scale staircase | at most 5 mV | 0.082 | 0.124 | 0.130 | 0.118 | met, extracted core |
-| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | @SFDR@ | met, extracted core |
+| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 106.1 | 101.0 | 93.0 | 110.2 | met on the core before the driver split (`doc/corners.rst`); in the clean-clone run the `sfdr` runs beside the multiplexer configuration wrote no figure within 70 min |
 | `noise`, input-referred, at 85 C at every corner | at most 130 uV | 102.4 | 96.9 | 96.9 | 109.1 | met, estimate from `.noise` |
 | `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0018 | 0.0010 | 0.0015 | 0.0003 | met, extracted core |
 | `offset` after trim, 20 samples | at most 0.6 mV | 0.286 | | | | met, extracted core |
@@ -54,7 +54,7 @@ with the other leaves schematic, which signoff's table and `values.csv` label
 | `power` at 1 MS/s | at most 0.55 mW | 0.200 | | | | met, extracted core |
 | `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.19 | 0.19 | 0.20 | 0.07 | met, extracted core |
 | `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.8 | 74.2 | 74.2 | 73.2 | met, model |
-| `model_agree`, SFDR difference at tt | at most 3 dB | @AGREE@ | | | | met, model against extracted core |
+| `model_agree`, SFDR difference at tt | at most 3 dB | 0.96 | | | | met in a single `signoff sim` run on the split core before its hold bias was gated by a NAND; still running in the clean-clone run at the stop |
 | `logic_bench` failures, `logic_reset` unknown outputs | 0, 0 | 0, 0 | | | | met, RTL in Icarus |
 | `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | 2.954, 0.215 | | | | met, routed, slow and fast corners |
 | `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.071 | 0.088 | 0.132 | 0.096 | met, `mux_sample_hold` |
