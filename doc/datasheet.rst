@@ -150,7 +150,7 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - 106.1
      - 110.2
      - dB
-     - extracted, ``sfdr`` (worst at ss_hot)
+     - extracted, ``sfdr`` (worst at ss_hot), on the core before the driver split
    * - SFDR under mismatch, 5 samples, tt and ss_cold
      - 100.6
      - 105.7 to 106.7
@@ -168,7 +168,7 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - 0.89
      -
      - dB
-     - model and extracted, ``model_agree``
+     - model and extracted, ``model_agree``, on the core before the driver split
    * - Input-referred noise, differential, at 85 C
      - 96.9
      - 102.4
