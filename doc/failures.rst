@@ -152,6 +152,23 @@ discharge enable and boost stage.
   1.2 V, so the plate dipped to -0.285 V at ff_hot and the pass pull-up saw 2.133 V.
   MOS loads of the same capacitance on the replica nets bring the dip to -25 mV.
 
+Multiplexer first runs
+----------------------
+Found by ``signoff sim signoff/mux_sample_hold.toml mux_function`` and a first deck
+of the multiplexer at tt.
+
+- The hold device and a select device in series left a floating node between them.
+  In a deselected channel cell the ``ready2`` edge kicked it to -1.63 V at ff_hot
+  (3.61 V across the hold device). The hold device is now gated by a NAND of
+  ``ready3`` and ``sel``, and the ``ready2`` port is gone.
+- With the short only joining the two outputs, the pair floated: it started at 0 V
+  after power-up and rose about 20 mV a cycle, because every track takes the
+  bootstrap capacitor's bottom-plate charge from it. A switched divider now ties the
+  pair to VDD/2 while the short is selected.
+- With that tie on one output only, its recovery current crossed the short and left
+  0.7 mV on every channel after the trim at ss_cold (``mux_offset`` 0.715 mV). Each
+  output now has its own tie, and the offset reads 0.003 mV.
+
 SFDR record inside a start-up transient
 ---------------------------------------
 The ``sfdr`` record started at a fixed 16 us. At ss_cold it read 70.5 dB with its
