@@ -5,7 +5,7 @@ CORNER  ?= tt
 
 LOGIC_SOURCES := logic/trim_sar.sv logic/channel_sequencer.sv logic/pilot_logic.sv
 
-.PHONY: all main logic layout layout-picture test-tcl check signoff test sim crossings flow sweeps sweep-frequency-model spectrum-data plots clean
+.PHONY: all main logic layout layout-picture test-tcl check signoff test sim crossings mux-offset-samples flow sweeps sweep-frequency-model spectrum-data plots clean
 
 all: test
 
@@ -87,6 +87,14 @@ crossings: layout
 	  $(SIGNOFF) sim crossings/passives.toml $$bench --corner ss_cold_low_rc,ff_hot_high_rc > build/crossings/$$bench.passives.log 2>&1; \
 	done; \
 	grep -h -E '^(row|[a-z_]+ (ss|ff))' build/crossings/*.log
+
+# MULTIPLEXER OFFSET WITH MISMATCH
+# Outside CI: twenty fixed-seed mismatch samples of mux_function at tt, about
+# 5.5 CPU-min each, with the figures of every sample in the log.
+mux-offset-samples: logic layout
+	@mkdir -p build/mux_offset
+	$(SIGNOFF) sim benches/mux_offset.toml mux_function --corner tt > build/mux_offset/mux_function.log 2>&1; \
+	status=$$?; grep -E '^(row|mux_function )' build/mux_offset/mux_function.log; exit $$status
 
 # LOGIC FLOW
 # The stock OpenROAD flow on pilot_logic, as CI runs it in signoff run

@@ -19,7 +19,8 @@ Vtrim0 trim0 0 pwl(0 0 8.002u 0 8.003u {vdd})
 Vhalf half 0 0
 Vquarter quarter 0 0
 
-.options reltol=1e-5
+* KLU solves the same matrix as the default sparse solver in less time.
+.options reltol=1e-5 klu
 .control
 set num_threads=1
 save v(outp) v(outn)

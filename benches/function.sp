@@ -40,7 +40,8 @@ Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
 Vquarter quarter 0 {vdd}
 
-.options reltol=1e-4
+* KLU solves the same matrix as the default sparse solver in less time.
+.options reltol=1e-4 klu
 .control
 set num_threads=1
 * Every node is kept for the stress check in the post script

@@ -126,7 +126,8 @@ Vtrim0 trim0 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 17.002u 0 17.003u {vdd})
 Vhalf half 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 18.002u 0 18.003u {vdd})
 Vquarter quarter 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 18.002u 0 18.003u {vdd})
 
-.options reltol=@RELTOL@
+* KLU solves the same matrix as the default sparse solver in less time.
+.options reltol=@RELTOL@ klu
 .control
 set num_threads=1
 set numdgt=12

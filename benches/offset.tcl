@@ -37,7 +37,10 @@ Bcode0 code0 0 V = v(vdd) * (v(override) > 0.5 ? v(fixed) : v(sar0))
 Bcodeh codeh 0 V = v(vdd) * (v(override) > 0.5 ? 0 : v(sarhalf))
 Bcodeq codeq 0 V = v(vdd) * (v(override) > 0.5 ? 0 : v(sarquarter))
 
-.options reltol=1e-5
+* KLU solves the same matrix as the default sparse solver in less time. At a reltol
+* of 1e-4 one mismatch sample at tt reads its untrimmed and trimmed offsets within
+* 0.12 uV of the figures at 1e-5, in 59 s of CPU instead of 137 s (doc/cpu.rst).
+.options reltol=1e-4 klu
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sarhalf) v(sarquarter) v(sardone)

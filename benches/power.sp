@@ -20,6 +20,9 @@ Vquarter quarter 0 {vdd}
 
 * The bias current source hangs on the same supply, so it is counted too.
 * Clock and trim drivers are the host's and are not counted.
+* KLU solves the same matrix as the default sparse solver in less time.
+.options klu
+
 .control
 set num_threads=1
 save i(vsupply) v(vdd)

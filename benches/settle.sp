@@ -28,7 +28,8 @@ Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
 Vquarter quarter 0 {vdd}
 
-.options reltol=1e-5
+* KLU solves the same matrix as the default sparse solver in less time.
+.options reltol=1e-5 klu
 .control
 set num_threads=1
 save v(outp) v(outn)

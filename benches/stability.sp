@@ -61,6 +61,9 @@ Rdc_cbp dc_cbp xcore.xswp.bottom 1e15 noisy=0
 Vdc_cbn xcore.xswn.boot dc_cbn 0
 Rdc_cbn dc_cbn xcore.xswn.bottom 1e15 noisy=0
 
+* KLU solves the same matrix as the default sparse solver in less time.
+.options klu
+
 .control
 set num_threads=1
 

@@ -26,7 +26,8 @@ Vtrim0 trim0 0 pwl(0 0 1u {vdd})
 Vhalf half 0 pwl(0 0 1u {vdd})
 Vquarter quarter 0 pwl(0 0 1u {vdd})
 
-.options reltol=1e-4
+* KLU solves the same matrix as the default sparse solver in less time.
+.options reltol=1e-4 klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xcm.vcmo)

@@ -29,7 +29,8 @@ Vinn inn inp 0
 Itestp 0 botp pulse(0 100u 1.1u 1n 1n 380n 1u)
 Itestn 0 botn pulse(0 100u 1.1u 1n 1n 380n 1u)
 
-.options reltol=1e-5
+* KLU solves the same matrix as the default sparse solver in less time.
+.options reltol=1e-5 klu
 .control
 set num_threads=1
 save v(inp) v(botp) v(botn)

@@ -50,7 +50,8 @@ Bcode0 code0 0 V = v(vdd) * v(sar0)
 Bcodeh codeh 0 V = v(vdd) * v(sarhalf)
 Bcodeq codeq 0 V = v(vdd) * v(sarquarter)
 
-.options reltol=1e-5
+* KLU solves the same matrix as the default sparse solver in less time.
+.options reltol=1e-5 klu
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sarhalf) v(sarquarter) v(sardone)

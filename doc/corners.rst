@@ -179,3 +179,31 @@ Note that ``vcmi`` follows the square of the held signal, so it moves with the t
 by up to 43.3 uV over 8 cycles at bin 31 (ss_hot, 500 ohm) against the 50 uV that the
 start allows. Mismatch or a lower supply that adds to it would stop the record. The
 start does not come earlier than cycle 19, so the 90 us transient stays.
+
+Multiplexer offset with mismatch
+--------------------------------
+``make mux-offset-samples`` runs ``signoff sim benches/mux_offset.toml mux_function
+--corner tt``: the ``mux_function`` deck (KLU and device bypass, extracted sampler
+core, the multiplexer schematic) with twenty fixed-seed mismatch samples. Its row
+``mux_offset_mismatch`` holds the trimmed offset of a real channel at zero
+differential input, after the search ran through the short, to the 0.6 mV of
+``mux_offset``. The run took 36 min of wall time on 8 cores beside other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Trimmed offset (at most 0.6 mV)
+   * - 1 to 5
+     - 0.063, 0.004, 0.242, 0.118, 0.009 mV
+   * - 6 to 10
+     - 0.007, 0.348, 0.014, 0.187, 0.249 mV
+   * - 11 to 15
+     - 0.172, 0.013, 0.030, 0.096, 0.089 mV
+   * - 16 to 20
+     - 0.027, 0.261, 0.181, 0.102, 0.119 mV
+
+Every sample meets the row, the largest at 0.348 mV (sample 7) and the mean at
+0.117 mV. The search runs through the short, so the mismatch of a channel's own gate
+cells is not part of what it trims. The sample-and-hold alone reads at most 0.286 mV
+over its 20 samples (``offset``).

@@ -1,106 +1,147 @@
 CPU time
 ========
 
-The CPU figures below are the user CPU time of one run of each bench, taken with
-``/usr/bin/time`` around ``signoff sim CONFIG BENCH --corner C``, one ngspice thread a
-run, with other simulations on the machine at the same time. The figures of the
-sample-and-hold benches were taken before the bootstrap driver was split out of the
-gate cells and were not taken again, and those of the multiplexer benches on the
-committed circuit or the one before its last change. The tolerances are
-those in the decks: reltol 1e-4 for ``function``, ``startup`` and the multiplexer
-benches, the default for ``power``, ``noise`` and ``stability``, and 1e-5 for
-``sfdr``, ``settle`` and ``offset``. The print step is 5 ns in the decks of the
-sample-and-hold and 20 ns in those of the multiplexer, and ngspice also takes it as
-its largest internal step.
+The aim
+-------
+CI has a limit of 120 min of wall time, and a later machine may have only two cores.
+The sum of the single-run CPU times below is therefore kept under about 150 CPU-min,
+which two cores run in about 75 min, and a CI run on this machine's 8 cores aims at
+30 min of wall time.
+
+How the figures were taken
+--------------------------
+Each figure is the user CPU time of one run at tt, taken with ``/usr/bin/time`` around
+``signoff sim CONFIG BENCH --corner tt`` (or ``ngspice -b`` on a copy of a run's deck
+where the table says so), on the committed decks, with one ngspice thread a run. Most
+runs had three to five other simulations beside them on the 8 cores. The same runs
+with twelve to nineteen simulations beside them took up to twice the CPU time (the
+``model`` bench 277 s against 145 s alone), so a CI run, which fills every core, uses
+more CPU than the sum below.
+
+The decks use ngspice's KLU solver, which gives the figures of the default sparse
+solver to 0.01 uV in less time (the first 15 us of ``mux_sfdr`` at tt in 120 s instead
+of 168 s, one ``offset`` sample in 137 s instead of 149 s). ngspice refuses ``.noise``
+with KLU, so the ``noise`` deck keeps the default solver. The multiplexer decks also set
+``bypass``, which skips the evaluation of a device whose terminal voltages moved less
+than the tolerances: on the first 15 us of ``mux_sfdr`` at tt, KLU and bypass together
+take 86 s instead of 168 s, with the held samples from 5 us on within 7 uV of the
+figures without them. Bypass also changes the path of the operating point at t = 0, so
+the first 3 us of the start-up differ; the record starts after the references have
+settled. In ``mux_function`` at tt bypass moves the figures by less than 10 uV: held
+error 0.0799 against 0.0714 mV, change error 0.0082 against 0.0004 mV, trimmed offset
+0.0018 against 0.0031 mV (318 s against 482 s of CPU). The ``offset`` bench runs at a
+reltol of 1e-4: one mismatch sample at tt reads its untrimmed and trimmed offsets
+within 0.12 uV of the figures at 1e-5, in 59 s instead of 137 s (both with KLU, on a
+copy of the run's deck with nothing else on the machine).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - CPU of one run
+     - CPU of one run at tt
      - Runs in CI
+     - CPU in CI
+   * - ``sampler_core`` configuration
+     - DRC, LVS, extraction, ``switch_ron`` at four corners, its fault
+     - 48 s for the whole run
+     - 1
+     - 1 min
    * - ``function``
      - 25 us transient, stress post script over every device
-     - 83 s (ff_hot)
-     - 4
+     - 64 s
+     - 4, and 1 for its planted fault
+     - 5 min
    * - ``sfdr``
-     - 90 us transient
-     - 216 s (tt)
+     - 90 us transient at reltol 1e-5
+     - 228 s
      - 4
+     - 15 min
    * - ``settle``
-     - 21.6 us transient
-     - 50 s (tt)
+     - 21.6 us transient at reltol 1e-5
+     - 65 s
      - 4
+     - 4 min
    * - ``power``
      - 26 us transient
-     - 24 s (tt)
+     - 27 s
      - 1
+     - 0.5 min
    * - ``startup``
      - 10 us transient from zero
-     - 19 s (tt)
+     - 18 s
      - 4
+     - 1 min
    * - ``noise``
-     - 20.3 us settling run, two ``.op`` and two ``.noise``
-     - 21 s (tt)
+     - 20.3 us settling run, two ``.op`` and two ``.noise``, default solver
+     - 42 s (alone)
      - 4
+     - 3 min
    * - ``stability``
      - 20.3 us settling run, six ``.ac``
-     - 23 s (tt)
+     - 28 s
      - 4
+     - 2 min
+   * - ``switch_res``
+     - DC sweep
+     - 1 s
+     - 4
+     - 0.1 min
    * - ``offset``
-     - 27 us transient with Icarus, one mismatch sample
-     - 68 s (tt)
+     - 23 us transient with Icarus at reltol 1e-4, one mismatch sample
+     - 59 s (copy of the deck, alone)
      - 20
+     - 20 min
    * - ``model``
      - 77 us block transient, the noise deck at 85 C, a 4096-sample model record
-     - 154 s (tt)
-     - 4, and 4 more for its planted fault
+     - 145 s (alone)
+     - 4, and 4 for its planted fault
+     - 19 min
    * - ``model_agree``
      - the same blocks at reltol 1e-5, the 90 us ``sfdr`` transient, a 64-sample
        model record
-     - 546 s (tt)
+     - 423 s (alone)
      - 1
+     - 7 min
    * - ``trim_logic``
      - Icarus runs of the search and the sequencer around the model
-     - about 10 s
+     - 28 s
      - 1, and 1 for its planted fault
+     - 1 min
    * - ``trim_flow``
      - the stock OpenROAD flow on ``pilot_logic``, two threads
-     - about 115 s (user and system)
+     - 111 s (user and system)
      - 1
+     - 2 min
+   * - ``mux_sfdr``
+     - 90 us transient, KLU and bypass
+     - 471 s (806 s with neither)
+     - 4
+     - 31 min
    * - ``mux_function``
      - 34 us transient with Icarus from power-up (trim search, scan, channel
-       changes), stress post script over every device
-     - 780 s (tt), 1062 s (ss_cold)
+       changes), KLU and bypass, stress post script over every device
+     - 318 s
      - 4
-   * - ``mux_sfdr``
-     - 90 us transient
-     - 1046 to 1266 s
-     - 4
+     - 21 min
    * - ``mux_isolation``
-     - 20 us transient
-     - 232 to 273 s
-     - 2, and 2 more for its planted fault
+     - 20 us transient, KLU and bypass
+     - 87 s
+     - 2, and 2 for its planted fault
+     - 6 min
    * - ``mux_power``
-     - the ``power`` deck and a 26 us transient of the whole circuit scanning
-     - 290 s (tt)
+     - the ``power`` deck and a 26 us transient of the whole circuit scanning, KLU
+     - 118 s
      - 1
+     - 2 min
+   * - own checks
+     - ``dac_span`` at four corners, the droop bench, the stress reads
+     - about 5 min, not taken again
+     - 1
+     - 5 min
 
-The ``sampler_core`` configuration (DRC, LVS, extraction, its row at four corners and
-its fault) takes about 30 s of CPU, and the own checks about 5 min, most of it the
-``dac_span`` deck at four corners and the droop bench. The sum of the single runs of
-``signoff/pilot_track.toml`` with its corners, samples and faults is about 85 CPU-min,
-and that of ``signoff/mux_sample_hold.toml`` about 157 CPU-min, so the sum is over the
-aim of about 150 CPU-min by itself. The mux_function post script reads a 350 MB
-transient and takes about 2.5 GB of memory for a minute.
-
-The aim of 30 min of wall time on 8 cores and about 100 CPU-min for the whole CI run
-comes from the CI time limit of 120 min and a later machine that may have only two
-cores. The multiplexer configuration breaks it, and the run is listed under
-``ci_cpu`` in ``signoff/pending``. In the clean-clone run of ``.ci/run`` on commit
-61cb0f8 the two configurations ran side by side: ``signoff/mux_sample_hold.toml``
-passed after 62 min of wall time (its rows 3380 s, its fault 352 s), while the
-``sfdr`` runs of ``signoff/pilot_track.toml``, started at the same time, wrote no
-figure within 70 min, against 216 s of CPU alone. ``make test`` now runs the two
-configurations one after the other. That order has not been run as a whole.
+The sum is about 146 CPU-min: 80 in ``signoff/pilot_track.toml``, 60 in
+``signoff/mux_sample_hold.toml``, 1 in ``signoff/sampler_core.toml`` and 5 in the own
+checks. ``make test`` runs the three configurations one after the other, with the own
+checks that need no signoff run beside them. The wall time of the clean-clone CI run
+is in the README.

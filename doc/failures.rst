@@ -169,6 +169,27 @@ of the multiplexer at tt.
   0.7 mV on every channel after the trim at ss_cold (``mux_offset`` 0.715 mV). Each
   output now has its own tie, and the offset reads 0.003 mV.
 
+Multiplexer stress on schematic gate cells
+------------------------------------------
+The own stress check of the ``mux_function`` run at ff_hot reads 2.5124 V (clean-clone
+run of ``.ci/run`` on commit 61cb0f8) on the drain of ``XMdischarge`` in the gate cells
+of the multiplexer, that is on the cascode source, and 2.3762 V at tt (``signoff sim
+signoff/mux_sample_hold.toml mux_function --corner tt``). In the tt run every channel
+cell reaches it within 0.5 ns after the rising edge of ``trk`` that selects it: the
+discharge device is off, the hold device has just been switched off, and the gate
+rising to vin + VDD kicks the node through the cascode's drain junction until the hold
+device's drain junction clamps it near VDD + 0.58 V. The same cell as drawn in the
+sampler core carries 8.41 fF from that node to ``vdd`` and 3.06 fF to ``vss``
+(extracted netlist), and the sampler's cells stay below 1.99 V; the schematic cells of
+the multiplexer carry none.
+
+Trial, not a product change: the same two capacitors added to the schematic cell in a
+copy (``signoff sim signoff/mux_sample_hold.toml mux_function --corner ff_hot``) bring
+the cascode source below the limit, and the worst pair becomes the delay stage of
+the select (``XMs3p``, drain to source) at 2.1113 V, also a node whose drawn wiring
+the schematic lacks. The row stays unmet until the multiplexer is drawn and its
+extracted cells stand in the benches.
+
 SFDR record inside a start-up transient
 ---------------------------------------
 The ``sfdr`` record started at a fixed 16 us. At ss_cold it read 70.5 dB with its

@@ -149,6 +149,8 @@ the OTA's DAC leg stands for them with the same unit.
   redraws `doc/sampler_core_layout.png` from it.
 - `make crossings` runs `function`, `stability` and `startup` at the crossings of the
   specification's ranges and at ff_cold, outside CI (`doc/corners.rst`).
+- `make mux-offset-samples` runs `mux_function` at tt with 20 fixed-seed mismatch
+  samples (`benches/mux_offset.toml`), outside CI (`doc/corners.rst`).
 - `make flow` runs the stock OpenROAD flow on `pilot_logic` (the `trim_flow` bench).
 - `make sweeps` runs the sweeps outside CI: `sweep-x`, `sweep-frequency-model`,
   `sweep-frequency-transistors` and `sweep-supply` (`doc/sweeps.rst`, `doc/model.rst`).
