@@ -55,20 +55,18 @@ signoff: layout
 	$(SIGNOFF) run signoff/mux_sample_hold.toml
 
 # The drawn core is judged on its own first, then simulated in every bench of the
-# whole circuit, without and with the multiplexer. The two configurations run side by
-# side, so that the multiplexer's benches fill the cores while the sample-and-hold's
-# planted faults run on few of them; the multiplexer's report is printed after the
-# other's. The own checks that need no signoff run go beside them, and the stress
-# checks then read the function and mux_function runs.
+# whole circuit, without and then with the multiplexer. The two configurations run
+# one after the other: side by side, signoff starts the sample-and-hold's runs in the
+# order of its locked rows, so model_agree started last and the run took longer
+# (doc/cpu.rst). The own checks that need no signoff run go beside them, and the
+# stress checks then read the function and mux_function runs.
 test: logic layout test-tcl
 	@mkdir -p build/own
 	status=0; \
 	tclsh tests/own_checks.tcl --beside > build/own/beside.out 2>&1 & beside=$$!; \
 	$(SIGNOFF) run signoff/sampler_core.toml || status=1; \
-	$(SIGNOFF) run signoff/mux_sample_hold.toml > build/own/mux_sample_hold.out 2>&1 & mux=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	wait $$mux || status=1; \
-	cat build/own/mux_sample_hold.out; \
+	$(SIGNOFF) run signoff/mux_sample_hold.toml || status=1; \
 	wait $$beside; \
 	tclsh tests/own_checks.tcl --from build/signoff/pilot_track/spec build/signoff/mux_sample_hold/spec || status=1; \
 	exit $$status

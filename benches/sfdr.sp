@@ -19,8 +19,11 @@ Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
 Vquarter quarter 0 {vdd}
 
-* KLU solves the same matrix as the default sparse solver in less time.
-.options reltol=1e-5 klu
+* KLU solves the same matrix as the default sparse solver in less time. At a reltol
+* of 1e-4 SFDR reads 105.78 dB at tt and 93.03 dB at ss_hot, against 105.33 and
+* 92.72 dB at 1e-5, with the same record start and spur, in 139 s of CPU instead
+* of 228 s at tt (doc/cpu.rst).
+.options reltol=1e-4 klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.vcmi) v(xdut.xcm.vcmo)

@@ -32,7 +32,10 @@ error 0.0799 against 0.0714 mV, change error 0.0082 against 0.0004 mV, trimmed o
 0.0018 against 0.0031 mV (318 s against 482 s of CPU). The ``offset`` bench runs at a
 reltol of 1e-4: one mismatch sample at tt reads its untrimmed and trimmed offsets
 within 0.12 uV of the figures at 1e-5, in 59 s instead of 137 s (both with KLU, on a
-copy of the run's deck with nothing else on the machine).
+copy of the run's deck with nothing else on the machine). So does ``sfdr``, which
+``model_agree`` runs too: 105.78 dB at tt and 93.03 dB at ss_hot against 105.33 and
+92.72 dB at 1e-5, with the same record start and largest spur, in 139 s instead of
+228 s at tt.
 
 .. list-table::
    :header-rows: 1
@@ -53,10 +56,10 @@ copy of the run's deck with nothing else on the machine).
      - 4, and 1 for its planted fault
      - 5 min
    * - ``sfdr``
-     - 90 us transient at reltol 1e-5
-     - 228 s
+     - 90 us transient
+     - 139 s
      - 4
-     - 15 min
+     - 9 min
    * - ``settle``
      - 21.6 us transient at reltol 1e-5
      - 65 s
@@ -100,9 +103,9 @@ copy of the run's deck with nothing else on the machine).
    * - ``model_agree``
      - the same blocks at reltol 1e-5, the 90 us ``sfdr`` transient, a 64-sample
        model record
-     - 423 s (alone)
+     - 291 s (alone)
      - 1
-     - 7 min
+     - 5 min
    * - ``trim_logic``
      - Icarus runs of the search and the sequencer around the model
      - 28 s
@@ -140,8 +143,17 @@ copy of the run's deck with nothing else on the machine).
      - 1
      - 5 min
 
-The sum is about 146 CPU-min: 80 in ``signoff/pilot_track.toml``, 60 in
+The sum is about 138 CPU-min: 72 in ``signoff/pilot_track.toml``, 60 in
 ``signoff/mux_sample_hold.toml``, 1 in ``signoff/sampler_core.toml`` and 5 in the own
-checks. ``make test`` runs the three configurations one after the other, with the own
-checks that need no signoff run beside them. The wall time of the clean-clone CI run
-is in the README.
+checks.
+
+``make test`` runs the three configurations one after the other, with the own checks
+that need no signoff run beside them. In the clean-clone run of ``.ci/run`` on commit
+e917504 (``sfdr`` at reltol 1e-5, configurations one after the other) ``make test``
+took 1979 s: ``pilot_track`` 970 s for its rows and 314 s for its faults,
+``mux_sample_hold`` 586 s and 92 s. The creation times of its run folders show that
+signoff started the runs in the order of the rows, so ``model_agree``, whose row comes
+late in the locked limits, started 494 s into the ``pilot_track`` rows and ended them
+alone at 970 s. On commit 2bb32e2, the same decks with the two whole-circuit
+configurations side by side, ``make test`` took 2088 s, with ``model_agree`` started
+about 23 min in. The wall time of the run of the present commit is in the README.

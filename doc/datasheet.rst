@@ -146,11 +146,11 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - Unit
      - Source
    * - SFDR, 1.4 Vpp differential, 484.4 kHz at 1 MS/s
-     - 93.0
-     - 106.1
-     - 110.2
+     - 92.7
+     - 105.3
+     - 110.0
      - dB
-     - extracted, ``sfdr`` (worst at ss_hot), on the core before the driver split
+     - extracted, ``sfdr`` (worst at ss_hot)
    * - SFDR under mismatch, 5 samples, tt and ss_cold
      - 100.6
      - 105.7 to 106.7
@@ -165,10 +165,10 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - model, ``model`` (worst at ff_hot)
    * - Model SFDR against transistors, same 64 samples
      -
-     - 0.89
+     - 0.98
      -
      - dB
-     - model and extracted, ``model_agree``, on the core before the driver split
+     - model and extracted, ``model_agree``
    * - Input-referred noise, differential, at 85 C
      - 96.9
      - 102.4
@@ -182,8 +182,8 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - mV
      - extracted, ``settle``
    * - Held error over a full-scale staircase
-     - 0.082
-     - 0.082
+     - 0.106
+     - 0.106
      - 0.130
      - mV
      - extracted, ``function``
@@ -225,7 +225,7 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - extracted, ``stability``
    * - Power at 1 MS/s, bias included
      -
-     - 0.200
+     - 0.201
      -
      - mW
      - extracted, ``power`` (tt)
@@ -262,9 +262,9 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - drawn, ``signoff/sampler_core.toml``
 
 Not met: the stress check at ff_hot reads 2.0503 V on the ready output of a
-bootstrap driver against the 1.98 V rating, and 2.5124 V on the cascode source of a
-selected channel's gate cell in the multiplexer, which is schematic
-(``signoff/pending``).
+bootstrap driver against the 1.98 V rating, and 2.5125 V on the cascode source of a
+channel's gate cell in the multiplexer, which is schematic and lacks the capacitance
+that the drawn cell has on that node (``signoff/pending``).
 
 With the multiplexer
 --------------------
@@ -272,7 +272,9 @@ These figures come from ``signoff/mux_sample_hold.toml`` (the extracted sampler 
 the multiplexer and the other leaves schematic) at the same corners, with the logic
 top in d_cosim where the sequencer selects the channel, all from the run of
 ``signoff/mux_sample_hold.toml`` in the clean-clone run of ``.ci/run`` on commit
-61cb0f8.
+@COMMIT@. The multiplexer decks run with ngspice's device bypass, which moved the
+held samples by less than 10 uV in the runs compared (``doc/cpu.rst``); the change
+error at tt reads 0.0004 mV without it.
 
 .. list-table::
    :header-rows: 1
@@ -286,33 +288,39 @@ top in d_cosim where the sequencer selects the channel, all from the run of
      - Source
    * - Held error of every channel over a full-scale scan, after the trim search
        through the short
-     - 0.071
-     - 0.071
-     - 0.132
+     - 0.080
+     - 0.080
+     - 0.148
      - mV
      - ``mux_held`` (limit 5, worst at ss_hot)
    * - First sample after a full-scale channel change against a later one
-     - 0.0003
-     - 0.0003
-     - 0.0010
+     - 0.0035
+     - 0.0082
+     - 0.0098
      - mV
      - ``mux_change`` (limit 0.15)
    * - Offset of a channel after the trim search through the short
-     - 0.0031
-     - 0.0031
-     - 0.0132
+     - 0.0018
+     - 0.0018
+     - 0.0125
      - mV
      - ``mux_offset`` (limit 0.6, no mismatch)
+   * - Offset of a channel after the trim search, worst of 20 mismatch samples
+     -
+     - 0.348
+     -
+     - mV
+     - ``mux_offset_mismatch`` at tt, outside CI
    * - SFDR, 1.4 Vpp at bin 31 on one channel, the others at both ends of the range
-     - 93.13
-     - 105.63
-     - 109.84
+     - 93.52
+     - 107.96
+     - 107.96
      - dB
      - ``mux_sfdr`` (limit 68, worst at ss_hot)
    * - Full-scale tone near fs/2 on an off channel, below full scale
-     - 122.4
-     - 122.4
-     - 126.5
+     - 123.0
+     - 123.0
+     - 127.8
      - dB
      - ``mux_isolation`` at tt and ss_hot (limit 90)
    * - Power added by the multiplexer scanning a channel a sample
