@@ -155,5 +155,6 @@ took 1979 s: ``pilot_track`` 970 s for its rows and 314 s for its faults,
 signoff started the runs in the order of the rows, so ``model_agree``, whose row comes
 late in the locked limits, started 494 s into the ``pilot_track`` rows and ended them
 alone at 970 s. On commit 2bb32e2, the same decks with the two whole-circuit
-configurations side by side, ``make test`` took 2088 s, with ``model_agree`` started
-about 23 min in. The wall time of the run of the present commit is in the README.
+configurations side by side, ``make test`` took 2088 s, with ``model_agree`` started about 23 min in. With ``sfdr``
+at reltol 1e-4 and the configurations one after the other, the clean-clone run on commit d3cb2be took 1787 s: ``pilot_track`` 720 s for its
+rows and 317 s for its faults, ``mux_sample_hold`` 617 s and 119 s.

@@ -126,8 +126,9 @@ while ``held_valid`` is high.
 
 Electrical characteristics
 --------------------------
-The figures come from the clean-clone CI run of ``make test`` (``signoff run`` on
-``signoff/pilot_track.toml`` and ``signoff/sampler_core.toml``, and the own checks) at
+The figures come from the clean-clone CI run of ``make test`` on commit d3cb2be
+(``signoff run`` on ``signoff/pilot_track.toml`` and ``signoff/sampler_core.toml``, and
+the own checks) at
 the specification's corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Typical is tt, and minimum and maximum are
 taken over the four corners. "Extracted" means the drawn sampler core with the other
@@ -146,9 +147,9 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - Unit
      - Source
    * - SFDR, 1.4 Vpp differential, 484.4 kHz at 1 MS/s
-     - 92.7
-     - 105.3
-     - 110.0
+     - 93.0
+     - 105.8
+     - 110.4
      - dB
      - extracted, ``sfdr`` (worst at ss_hot)
    * - SFDR under mismatch, 5 samples, tt and ss_cold
@@ -165,7 +166,7 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - model, ``model`` (worst at ff_hot)
    * - Model SFDR against transistors, same 64 samples
      -
-     - 0.98
+     - 0.53
      -
      - dB
      - model and extracted, ``model_agree``
@@ -272,7 +273,7 @@ These figures come from ``signoff/mux_sample_hold.toml`` (the extracted sampler 
 the multiplexer and the other leaves schematic) at the same corners, with the logic
 top in d_cosim where the sequencer selects the channel, all from the run of
 ``signoff/mux_sample_hold.toml`` in the clean-clone run of ``.ci/run`` on commit
-@COMMIT@. The multiplexer decks run with ngspice's device bypass, which moved the
+d3cb2be. The multiplexer decks run with ngspice's device bypass, which moved the
 held samples by less than 10 uV in the runs compared (``doc/cpu.rst``); the change
 error at tt reads 0.0004 mV without it.
 

@@ -279,10 +279,11 @@ or says that it is still planned.
      - Isolation is linear and is measured on a 16-sample record at two corners,
        the change error and the trimmed offset come from the ``mux_function`` run.
        The decks use the KLU solver, the multiplexer decks also device bypass,
-       and ``offset`` runs at a reltol of 1e-4, each checked against the figures
-       without it. The configuration costs about 60 CPU-min and the whole of CI
-       about 146. Run beside ``pilot_track`` it once held the ``sfdr`` transients
-       past their time-out, so the configurations run one after the other.
+       and ``offset`` and ``sfdr`` run at a reltol of 1e-4, each checked against
+       the figures without it. The configuration costs about 60 CPU-min and the
+       whole of CI about 138. Side by side with ``pilot_track`` the run took
+       longer than one after the other (2088 s against 1979 s), so the
+       configurations run one after the other.
      - CI wall time in the README; ``doc/cpu.rst``.
    * - R29
      - The cycle in which ``cal_busy`` falls still samples the short, while the

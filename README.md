@@ -34,8 +34,8 @@ datasheet is `doc/datasheet.rst`. What is not met or not built is listed in
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` (`make test`) on commit 61cb0f8,
-read from its run folders (`build/signoff/*/spec`), with the exceptions named in the
+Figures are from the clean-clone run of `.ci/run` (`make test`) on commit d3cb2be,
+which passed in 1787 s of wall time on 8 cores, read from its run folders (`build/signoff/*/spec`), with the exceptions named in the
 Status column. Every bench simulates the extracted sampler core (capacitance only)
 with the other leaves schematic, which signoff's table and `values.csv` label
 "schematic" because not every leaf is drawn. The full corner tables are written to
@@ -47,7 +47,7 @@ and 0.0004 mV without, the held error 0.0799 against 0.0714 mV (`doc/cpu.rst`).
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | `function` held error, full-scale staircase | at most 5 mV | 0.106 | 0.124 | 0.130 | 0.118 | met, extracted core |
-| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 105.3 | 100.2 | 92.7 | 110.0 | met, extracted core |
+| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 105.8 | 101.2 | 93.0 | 110.4 | met, extracted core |
 | `noise`, input-referred, at 85 C at every corner | at most 130 uV | 102.4 | 96.9 | 96.9 | 109.1 | met, estimate from `.noise` |
 | `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0018 | 0.0010 | 0.0013 | 0.0003 | met, extracted core |
 | `offset` after trim, 20 samples | at most 0.6 mV | 0.286 | | | | met, extracted core |
@@ -57,7 +57,7 @@ and 0.0004 mV without, the held error 0.0799 against 0.0714 mV (`doc/cpu.rst`).
 | `power` at 1 MS/s | at most 0.55 mW | 0.201 | | | | met, extracted core |
 | `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.19 | 0.18 | 0.20 | 0.07 | met, extracted core |
 | `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.8 | 74.2 | 74.2 | 73.2 | met, model |
-| `model_agree`, SFDR difference at tt | at most 3 dB | 0.98 | | | | met, extracted core, 105.33 dB against 106.31 dB |
+| `model_agree`, SFDR difference at tt | at most 3 dB | 0.53 | | | | met, extracted core, 105.78 dB against 106.31 dB |
 | `logic_bench` failures, `logic_reset` unknown outputs | 0, 0 | 0, 0 | | | | met, RTL in Icarus |
 | `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | 2.954, 0.215 | | | | met, routed, slow and fast corners |
 | `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.080 | 0.086 | 0.148 | 0.107 | met, `mux_sample_hold` |
