@@ -61,10 +61,8 @@ Vchannel2 channel2 0 1
 Vchannel1 channel1 0 1
 Vchannel0 channel0 0 pwl(0 1 31.1u 1 31.101u 0)
 
-* KLU solves the same matrix as the default sparse solver in less time, and bypass
-* skips a device whose terminal voltages moved less than the tolerances since its
-* last evaluation: on the first 15 us of mux_sfdr at tt the two together halve the
-* CPU time and move the held samples by at most 7 uV (doc/cpu.rst).
+* KLU and device bypass, as in every multiplexer deck; their cost and error are in
+* doc/cpu.rst.
 .options reltol=1e-4 klu bypass=1
 .control
 set num_threads=1

@@ -50,10 +50,8 @@ Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
 Vquarter quarter 0 {vdd}
 
-* KLU solves the same matrix as the default sparse solver in less time, and bypass
-* skips a device whose terminal voltages moved less than the tolerances since its
-* last evaluation: on the first 15 us of mux_sfdr at tt the two together halve the
-* CPU time and move the held samples by at most 7 uV (doc/cpu.rst).
+* KLU and device bypass, as in every multiplexer deck; their cost and error are in
+* doc/cpu.rst.
 .options reltol=1e-4 klu bypass=1
 .control
 set num_threads=1

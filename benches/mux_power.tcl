@@ -85,7 +85,6 @@ Vtrim0 trim0 0 {vdd}
 Vhalf half 0 {vdd}
 Vquarter quarter 0 {vdd}
 
-
 * KLU, as in the power deck
 .options klu
 .control

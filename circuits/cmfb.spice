@@ -85,7 +85,15 @@ XRi9 vcmi_tap8 vcmi_tap9 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
 XRi10 vcmi_tap9 vss vss sky130_fd_pr__res_high_po w=0.35 l=25 $ unit
 
 * REFERENCE DECOUPLING
-XCvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ 10 pF, opposite 0.66 V kicks on both summing nodes move it by 70 mV at most
+* 10 pF in six units within the kit generator's 30 um side: opposite 0.66 V kicks on
+* both summing nodes move vcmi by 70 mV at most. Six units of 28.7 um give 9.99 pF at
+* tt against 10.00 pF for the one 70.56 um square they replace (perimeter included).
+XCvcmi1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+XCvcmi2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+XCvcmi3 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+XCvcmi4 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+XCvcmi5 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+XCvcmi6 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
 XCvcmo vcmo vss sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17 $ 1 pF, small so that the string restores it within one hold
 
 * WIRE LOADS

@@ -174,7 +174,8 @@ Multiplexer stress on schematic gate cells
 The own stress check of the ``mux_function`` run at ff_hot reads 2.5125 V (clean-clone
 run of ``.ci/run`` on commit d3cb2be) on the drain of ``XMdischarge`` in the gate cells
 of the multiplexer, that is on the cascode source, and 2.3762 V at tt (``signoff sim
-signoff/mux_sample_hold.toml mux_function --corner tt``). In the tt run every channel
+signoff/mux_sample_hold.toml mux_function --corner tt`` on a copy of the deck without
+bypass). In the tt run every channel
 cell reaches it within 0.5 ns after the rising edge of ``trk`` that selects it: the
 discharge device is off, the hold device has just been switched off, and the gate
 rising to vin + VDD kicks the node through the cascode's drain junction until the hold
@@ -189,6 +190,15 @@ the cascode source below the limit, and the worst pair becomes the delay stage o
 the select (``XMs3p``, drain to source) at 2.1113 V, also a node whose drawn wiring
 the schematic lacks. The row stays unmet until the multiplexer is drawn and its
 extracted cells stand in the benches.
+
+Reference capacitor that could not be drawn
+-------------------------------------------
+``cmfb`` made the 10 pF ``vcmi`` decoupling one ``cap_mim_m3_1`` square of 70.56 um,
+while the kit's generator draws at most 30 um a side; the schematic could not become a
+layout. Found by reading every MIM of the circuits against that limit (the others are
+at most 27.24 um). It is now six units of 28.7 um, 9.99 pF at tt against 10.00 pF
+(ngspice AC run of the two forms). The host load capacitors of the benches, 31.47 um,
+stand for the host's and are not drawn.
 
 SFDR record inside a start-up transient
 ---------------------------------------

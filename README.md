@@ -57,7 +57,7 @@ and 0.0004 mV without, the held error 0.0799 against 0.0714 mV (`doc/cpu.rst`).
 | `power` at 1 MS/s | at most 0.55 mW | 0.201 | | | | met, extracted core |
 | `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.19 | 0.18 | 0.20 | 0.07 | met, extracted core |
 | `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.8 | 74.2 | 74.2 | 73.2 | met, model |
-| `model_agree`, SFDR difference at tt | at most 3 dB | 0.53 | | | | met, extracted core, 105.78 dB against 106.31 dB |
+| `model_agree`, SFDR difference at tt | at most 3 dB | 0.53 | | | | met, model against extracted core, 105.78 dB against 106.31 dB |
 | `logic_bench` failures, `logic_reset` unknown outputs | 0, 0 | 0, 0 | | | | met, RTL in Icarus |
 | `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | 2.954, 0.215 | | | | met, routed, slow and fast corners |
 | `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.080 | 0.086 | 0.148 | 0.107 | met, `mux_sample_hold` |
