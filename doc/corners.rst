@@ -187,7 +187,8 @@ Multiplexer offset with mismatch
 core, the multiplexer schematic) with twenty fixed-seed mismatch samples. Its row
 ``mux_offset_mismatch`` holds the trimmed offset of a real channel at zero
 differential input, after the search ran through the short, to the 0.6 mV of
-``mux_offset``. The run took 36 min of wall time on 8 cores beside other runs.
+``mux_offset``. The run took 36 min of wall time on 8 cores beside other runs, on the circuits of
+commit d3cb2be, before the ``vcmi`` capacitor was split into six units.
 
 .. list-table::
    :header-rows: 1

@@ -158,3 +158,7 @@ alone at 970 s. On commit 2bb32e2, the same decks with the two whole-circuit
 configurations side by side, ``make test`` took 2088 s, with ``model_agree`` started about 23 min in. With ``sfdr``
 at reltol 1e-4 and the configurations one after the other, the clean-clone run on commit d3cb2be took 1787 s: ``pilot_track`` 720 s for its
 rows and 317 s for its faults, ``mux_sample_hold`` 617 s and 119 s.
+With the ``vcmi`` capacitor split into six units, the run on commit 525ce37 took
+1937 s: ``pilot_track`` 779 s and 316 s, ``mux_sample_hold`` 691 s and 135 s. The two
+runs lie on either side of the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
+stays open.

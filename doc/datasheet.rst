@@ -126,7 +126,7 @@ while ``held_valid`` is high.
 
 Electrical characteristics
 --------------------------
-The figures come from the clean-clone CI run of ``make test`` on commit d3cb2be
+The figures come from the clean-clone CI run of ``make test`` on commit 525ce37
 (``signoff run`` on ``signoff/pilot_track.toml`` and ``signoff/sampler_core.toml``, and
 the own checks) at
 the specification's corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
@@ -147,7 +147,7 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - Unit
      - Source
    * - SFDR, 1.4 Vpp differential, 484.4 kHz at 1 MS/s
-     - 93.0
+     - 93.1
      - 105.8
      - 110.4
      - dB
@@ -166,7 +166,7 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - model, ``model`` (worst at ff_hot)
    * - Model SFDR against transistors, same 64 samples
      -
-     - 0.53
+     - 0.56
      -
      - dB
      - model and extracted, ``model_agree``
@@ -183,20 +183,20 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - mV
      - extracted, ``settle``
    * - Held error over a full-scale staircase
-     - 0.106
-     - 0.106
+     - 0.096
+     - 0.096
      - 0.130
      - mV
      - extracted, ``function``
    * - Offset after trim, worst of 20 samples
      - 0.265
-     - 0.286
+     - 0.284
      - 0.300
      - mV
      - extracted, ``offset`` at tt, and at ss_cold and ff_hot outside CI
    * - Offset before trim, worst of 20 samples
-     - 2.99
-     - 2.99
+     - 3.01
+     - 3.01
      - 3.12
      - mV
      - extracted, ``offset_range``, as above
@@ -231,8 +231,8 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - mW
      - extracted, ``power`` (tt)
    * - Output common mode 10 us after a cold start
-     - 0.07
-     - 0.19
+     - 0.08
+     - 0.18
      - 0.20
      - mV from its reference
      - extracted, ``startup``
@@ -262,8 +262,8 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - um2
      - drawn, ``signoff/sampler_core.toml``
 
-Not met: the stress check at ff_hot reads 2.0503 V on the ready output of a
-bootstrap driver against the 1.98 V rating, and 2.5125 V on the cascode source of a
+Not met: the stress check at ff_hot reads 2.0504 V on the ready output of a
+bootstrap driver against the 1.98 V rating, and 2.5124 V on the cascode source of a
 channel's gate cell in the multiplexer, which is schematic and lacks the capacitance
 that the drawn cell has on that node (``signoff/pending``).
 
@@ -273,9 +273,9 @@ These figures come from ``signoff/mux_sample_hold.toml`` (the extracted sampler 
 the multiplexer and the other leaves schematic) at the same corners, with the logic
 top in d_cosim where the sequencer selects the channel, all from the run of
 ``signoff/mux_sample_hold.toml`` in the clean-clone run of ``.ci/run`` on commit
-d3cb2be. The multiplexer decks run with ngspice's device bypass, which moved the
-held samples by less than 10 uV in the runs compared (``doc/cpu.rst``); the change
-error at tt reads 0.0004 mV without it.
+525ce37. The multiplexer decks run with ngspice's device bypass, which moved the
+held samples by less than 10 uV in the runs compared on the circuits of d3cb2be (``doc/cpu.rst``); the
+change error at tt read 0.0082 mV with it and 0.0004 mV without it there.
 
 .. list-table::
    :header-rows: 1
@@ -289,20 +289,20 @@ error at tt reads 0.0004 mV without it.
      - Source
    * - Held error of every channel over a full-scale scan, after the trim search
        through the short
-     - 0.080
-     - 0.080
-     - 0.148
+     - 0.079
+     - 0.079
+     - 0.146
      - mV
      - ``mux_held`` (limit 5, worst at ss_hot)
    * - First sample after a full-scale channel change against a later one
-     - 0.0035
-     - 0.0082
-     - 0.0098
+     - 0.0069
+     - 0.0151
+     - 0.0173
      - mV
      - ``mux_change`` (limit 0.15)
    * - Offset of a channel after the trim search through the short
-     - 0.0018
-     - 0.0018
+     - 0.0032
+     - 0.0032
      - 0.0125
      - mV
      - ``mux_offset`` (limit 0.6, no mismatch)
@@ -311,17 +311,17 @@ error at tt reads 0.0004 mV without it.
      - 0.348
      -
      - mV
-     - ``mux_offset_mismatch`` at tt, outside CI
+     - ``mux_offset_mismatch`` at tt, outside CI, before ``vcmi`` was split into units
    * - SFDR, 1.4 Vpp at bin 31 on one channel, the others at both ends of the range
-     - 93.52
-     - 107.96
-     - 107.96
+     - 93.57
+     - 107.66
+     - 107.66
      - dB
      - ``mux_sfdr`` (limit 68, worst at ss_hot)
    * - Full-scale tone near fs/2 on an off channel, below full scale
-     - 123.0
-     - 123.0
-     - 127.8
+     - 124.7
+     - 125.6
+     - 125.6
      - dB
      - ``mux_isolation`` at tt and ss_hot (limit 90)
    * - Power added by the multiplexer scanning a channel a sample

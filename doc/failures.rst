@@ -171,8 +171,8 @@ of the multiplexer at tt.
 
 Multiplexer stress on schematic gate cells
 ------------------------------------------
-The own stress check of the ``mux_function`` run at ff_hot reads 2.5125 V (clean-clone
-run of ``.ci/run`` on commit d3cb2be) on the drain of ``XMdischarge`` in the gate cells
+The own stress check of the ``mux_function`` run at ff_hot reads 2.5124 V (clean-clone
+run of ``.ci/run`` on commit 525ce37) on the drain of ``XMdischarge`` in the gate cells
 of the multiplexer, that is on the cascode source, and 2.3762 V at tt (``signoff sim
 signoff/mux_sample_hold.toml mux_function --corner tt`` on a copy of the deck without
 bypass). In the tt run every channel

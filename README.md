@@ -34,37 +34,38 @@ datasheet is `doc/datasheet.rst`. What is not met or not built is listed in
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` (`make test`) on commit d3cb2be,
-which passed in 1787 s of wall time on 8 cores, read from its run folders (`build/signoff/*/spec`), with the exceptions named in the
+Figures are from the clean-clone run of `.ci/run` (`make test`) on commit 525ce37,
+which passed in 1937 s of wall time on 8 cores (1787 s on d3cb2be before the `vcmi`
+capacitor was split into units), read from its run folders (`build/signoff/*/spec`), with the exceptions named in the
 Status column. Every bench simulates the extracted sampler core (capacitance only)
 with the other leaves schematic, which signoff's table and `values.csv` label
 "schematic" because not every leaf is drawn. The full corner tables are written to
 `build/signoff/pilot_track/spec/table.md` and `build/signoff/mux_sample_hold/spec/table.md`.
 The multiplexer decks run with ngspice's device bypass, which moved their held samples
-by less than 10 uV in the runs compared: at tt the change error reads 0.0082 mV with it
-and 0.0004 mV without, the held error 0.0799 against 0.0714 mV (`doc/cpu.rst`).
+by less than 10 uV in the runs compared on the circuits of d3cb2be: at tt the change error read 0.0082 mV
+with it and 0.0004 mV without, the held error 0.0799 against 0.0714 mV (`doc/cpu.rst`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| `function` held error, full-scale staircase | at most 5 mV | 0.106 | 0.124 | 0.130 | 0.118 | met, extracted core |
-| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 105.8 | 101.2 | 93.0 | 110.4 | met, extracted core |
+| `function` held error, full-scale staircase | at most 5 mV | 0.096 | 0.125 | 0.130 | 0.118 | met, extracted core |
+| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 105.8 | 100.7 | 93.1 | 110.4 | met, extracted core |
 | `noise`, input-referred, at 85 C at every corner | at most 130 uV | 102.4 | 96.9 | 96.9 | 109.1 | met, estimate from `.noise` |
 | `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0018 | 0.0010 | 0.0013 | 0.0003 | met, extracted core |
-| `offset` after trim, 20 samples | at most 0.6 mV | 0.286 | | | | met, extracted core |
-| `offset_range` before trim, 20 samples | at most 10 mV | 2.99 | | | | met, extracted core |
+| `offset` after trim, 20 samples | at most 0.6 mV | 0.284 | | | | met, extracted core |
+| `offset_range` before trim, 20 samples | at most 10 mV | 3.01 | | | | met, extracted core |
 | `pm_hold` | at least 60 deg | 78.3 | 80.1 | 79.3 | 75.9 | met, extracted core |
 | `pm_cm`, worse of hold and track | at least 50 deg | 86.3 | 79.0 | 83.7 | 87.0 | met, extracted core |
 | `power` at 1 MS/s | at most 0.55 mW | 0.201 | | | | met, extracted core |
-| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.19 | 0.18 | 0.20 | 0.07 | met, extracted core |
+| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.18 | 0.19 | 0.20 | 0.08 | met, extracted core |
 | `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.8 | 74.2 | 74.2 | 73.2 | met, model |
-| `model_agree`, SFDR difference at tt | at most 3 dB | 0.53 | | | | met, model against extracted core, 105.78 dB against 106.31 dB |
+| `model_agree`, SFDR difference at tt | at most 3 dB | 0.56 | | | | met, model against extracted core, 105.76 dB against 106.31 dB |
 | `logic_bench` failures, `logic_reset` unknown outputs | 0, 0 | 0, 0 | | | | met, RTL in Icarus |
 | `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | 2.954, 0.215 | | | | met, routed, slow and fast corners |
-| `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.080 | 0.086 | 0.148 | 0.107 | met, `mux_sample_hold` |
-| `mux_change`, first sample after a full-scale change | at most 0.15 mV | 0.0082 | 0.0035 | 0.0077 | 0.0098 | met, `mux_sample_hold`, mostly the bypass's error (see above) |
-| `mux_offset`, a channel after the trim through the short | at most 0.6 mV | 0.0018 | 0.0039 | 0.0101 | 0.0125 | met, no mismatch; 0.348 mV at most in 20 mismatch samples at tt (`doc/corners.rst`) |
-| `mux_sfdr`, bin 31 on one channel, the others at both ends | at least 68 dB | 108.0 | 106.1 | 93.5 | 105.2 | met, `mux_sample_hold` |
-| `mux_isolation`, full-scale tone on an off channel | at least 90 dB | 123.0 | | 127.8 | | met, 16-sample record |
+| `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.079 | 0.093 | 0.146 | 0.101 | met, `mux_sample_hold` |
+| `mux_change`, first sample after a full-scale change | at most 0.15 mV | 0.0151 | 0.0084 | 0.0069 | 0.0173 | met, `mux_sample_hold`, mostly the bypass's error (see above) |
+| `mux_offset`, a channel after the trim through the short | at most 0.6 mV | 0.0032 | 0.0034 | 0.0109 | 0.0125 | met, no mismatch; 0.348 mV at most in 20 mismatch samples at tt on d3cb2be's circuits (`doc/corners.rst`) |
+| `mux_sfdr`, bin 31 on one channel, the others at both ends | at least 68 dB | 107.7 | 104.8 | 93.6 | 105.3 | met, `mux_sample_hold` |
+| `mux_isolation`, full-scale tone on an off channel | at least 90 dB | 125.6 | | 124.7 | | met, 16-sample record |
 | `mux_power_added` | at most 0.05 mW | 0.025 | | | | met, 0.226 mW in all |
 
 `signoff run signoff/sampler_core.toml` passes on the redrawn core (DRC, LVS,
@@ -80,8 +81,8 @@ The fault of `signoff/mux_sample_hold.toml`, channel 3's positive gate cell on t
 select line of channel 2, reads 12.0 dB on `mux_isolation` at tt in a patched copy.
 
 The own checks read the stress of every device of the whole circuit at ff_hot:
-2.0503 V in the `function` run (the ready output of a bootstrap driver, boosted path
-1.9812 V, `cmfb` 2.0116 V, `flip_switches` 1.9916 V) and 2.5125 V in the
+2.0504 V in the `function` run (the ready output of a bootstrap driver, boosted path
+1.9812 V, `cmfb` 2.0118 V, `flip_switches` 1.9916 V) and 2.5124 V in the
 `mux_function` run (the cascode source of a channel's gate cell, which is schematic and
 lacks the 11.5 fF that the drawn cell has on that node, `doc/failures.rst`). Both are
 listed as unmet. The noise bench gives x = 0.13 at tt with the
