@@ -5,7 +5,7 @@ CORNER  ?= tt
 
 LOGIC_SOURCES := logic/trim_sar.sv logic/channel_sequencer.sv logic/pilot_logic.sv
 
-.PHONY: all main logic layout layout-picture test-tcl check signoff test sim crossings mux-offset-samples flow sweeps sweep-frequency-model spectrum-data plots clean
+.PHONY: all main logic logic-gates layout layout-picture test-tcl check signoff test sim crossings mux-offset-samples flow sweeps sweep-frequency-model spectrum-data plots clean
 
 all: test
 
@@ -32,6 +32,20 @@ build/logic/pilot_logic_cosim.vvp: $(LOGIC_SOURCES) logic/pilot_logic_cosim.sv
 build/logic/pilot_logic_synth.v: $(LOGIC_SOURCES)
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -p "read_slang $^; synth -top pilot_logic; check -assert; write_verilog -noattr $@"
+
+# Outside CI: the logic bench on the flow's final netlist with the kit's functional
+# cell models. It lists every miss and fails on any but the X and Z cases on cmp,
+# which the gates can't pass (doc/corners.rst).
+FLOW_NETLIST := build/signoff/pilot_track.sim.trim_flow/spec/trim_flow/tt/flow/results/sky130hd/pilot_logic/base/6_final.v
+
+$(FLOW_NETLIST): $(LOGIC_SOURCES) flow/pilot_logic/config.mk flow/pilot_logic/constraint.sdc benches/trim_flow.tcl
+	$(SIGNOFF) sim $(CONFIG) trim_flow --corner tt
+	@test -s $@ || { echo "logic-gates: the flow wrote no $@" >&2; exit 1; }
+
+logic-gates: $(FLOW_NETLIST)
+	@mkdir -p build/logic_gates
+	SIGNOFF_DIR=$(CURDIR)/build/logic_gates tclsh benches/trim_logic.tcl --netlist $(FLOW_NETLIST) > build/logic_gates/trim_logic.out 2>&1; \
+	status=$$?; cat build/logic_gates/trim_logic.out; exit $$status
 
 # LAYOUT
 layout:
@@ -85,7 +99,7 @@ crossings: layout
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold > build/crossings/$$bench.ss_cold.log 2>&1; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.62 > build/crossings/$$bench.ff_hot_1v62.log 2>&1; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=-20 > build/crossings/$$bench.ff_cold.log 2>&1; \
-	  $(SIGNOFF) sim crossings/passives.toml $$bench --corner ss_cold_low_rc,ff_hot_high_rc > build/crossings/$$bench.passives.log 2>&1; \
+	  $(SIGNOFF) sim configs/passives.toml $$bench --corner ss_cold_low_rc,ff_hot_high_rc > build/crossings/$$bench.passives.log 2>&1; \
 	done; \
 	grep -h -E '^(row|[a-z_]+ (ss|ff))' build/crossings/*.log
 
@@ -94,7 +108,7 @@ crossings: layout
 # 5.5 CPU-min each, with the figures of every sample in the log.
 mux-offset-samples: logic layout
 	@mkdir -p build/mux_offset
-	$(SIGNOFF) sim benches/mux_offset.toml mux_function --corner tt > build/mux_offset/mux_function.log 2>&1; \
+	$(SIGNOFF) sim configs/mux_offset.toml mux_function --corner tt > build/mux_offset/mux_function.log 2>&1; \
 	status=$$?; grep -E '^(row|mux_function )' build/mux_offset/mux_function.log; exit $$status
 
 # LOGIC FLOW
@@ -108,7 +122,7 @@ include sweeps/sweeps.mk
 
 sweep-frequency-model: layout
 	@mkdir -p build/sweeps
-	$(SWEEP_RUN) model/sweep.toml model_sweep --corner tt --out build/sweeps/runs/model > build/sweeps/frequency_model.log 2>&1; \
+	$(SWEEP_RUN) configs/model_sweep.toml model_sweep --corner tt --out build/sweeps/runs/model > build/sweeps/frequency_model.log 2>&1; \
 	status=$$?; tail -3 build/sweeps/frequency_model.log; \
 	cp build/sweeps/runs/model/spec/model_sweep/tt/model_frequency.dat build/sweeps/frequency_model.txt && exit $$status
 
@@ -123,4 +137,5 @@ spectrum-data:
 	tclsh doc/plots/spectrum_data.tcl $(AGREE_RUN)/held.dat $(AGREE_RUN)/model_record.dat doc/data/spectrum_tt.dat
 
 plots:
+	tclsh doc/plots/x_lecture.tcl doc/data/x.dat doc/data/x_lecture.dat
 	for script in doc/plots/*.gp; do gnuplot $$script || exit 1; done

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] text.tcl]
+
 proc fail {message} {
     puts stderr "$::bench: $message"
     exit 1
@@ -26,11 +28,9 @@ proc log_failure {text} {
 }
 
 proc scan_log {log what} {
-    if {[catch {open $log r} channel]} {
-        fail "$what left no log: $channel"
+    if {[catch {read_text $log} text]} {
+        fail "$what left no log: $text"
     }
-    set text [read $channel]
-    close $channel
     set line [log_failure $text]
     if {$line ne ""} {
         fail "$what failed, see $log: $line"
@@ -46,17 +46,8 @@ proc run_deck {deck log names {prefix "figure "}} {
         fail "ngspice failed, see $log: $message"
     }
     set text [scan_log $log ngspice]
-    set figures [dict create]
-    foreach {match name value} [regexp -all -inline -line "^$prefix\(\\w+\) = \(\\S+\)\\s*\$" $text] {
-        if {![string is double -strict $value]} {
-            fail "figure $name is not numeric: $value"
-        }
-        dict set figures $name $value
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            fail "no figure $name in $log"
-        }
+    if {[catch {numbers_of [name_values $text $prefix] $names $log} figures]} {
+        fail $figures
     }
     return $figures
 }

@@ -1,6 +1,6 @@
 * SUPPLY AND BIAS
 Vsupply vdd 0 {vdd}
-Ibias vdd ibias 10u
+.include bias.inc
 
 * DEVICE UNDER TEST
 Xdut inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd 0 sample_hold

@@ -31,14 +31,7 @@ Vsign sign 0 pwl(0 {vdd/2+0.05}
 Rsp sigp inp 500
 Rsn sign inn 500
 
-* TRIM AT THE CENTRE CODE
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 {vdd}
-Vtrim2 trim2 0 {vdd}
-Vtrim1 trim1 0 {vdd}
-Vtrim0 trim0 0 {vdd}
-Vhalf half 0 {vdd}
-Vquarter quarter 0 {vdd}
+.include benches/trim_centre.inc
 
 * KLU solves the same matrix as the default sparse solver in less time.
 .options reltol=1e-4 klu
@@ -59,6 +52,10 @@ let cm_start_mv = cm_start * 1000
 print cm_start_mv
 
 let worst = 0
+let sampled_low = 0
+let held_low = 0
+let sampled_high = 0
+let held_high = 0
 let k = 0
 while k < 9
   let tsample = (16 + k) * 1u + 525n
@@ -69,10 +66,22 @@ while k < 9
   if error > worst
     let worst = error
   end
+  if k = 0
+    let sampled_low = vsampled
+    let held_low = vheld
+  end
+  if k = 8
+    let sampled_high = vsampled
+    let held_high = vheld
+  end
   let k = k + 1
 end
 let held_err_mv = worst * 1000
 print held_err_mv
+
+* Gain from the sampled input to the held output over the full-scale staircase
+let gain_error_ppm = ((held_high - held_low) / (sampled_high - sampled_low) - 1) * 1e6
+print gain_error_ppm
 rusage cputime
 .endc
 .end

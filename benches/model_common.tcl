@@ -1,6 +1,7 @@
 # Block runs that give the model its parameters, and records of the model in Icarus
 
 source [file join [file dirname [info script]] deck_run.tcl]
+source [file join [file dirname [info script]] text.tcl]
 source [file join [file dirname [info script]] noise_budget.tcl]
 source [file join [file dirname [info script]] spectrum.tcl]
 package require math::linearalgebra
@@ -182,9 +183,8 @@ proc ::model::noise_85 {root work} {
     puts $channel $header
     close $channel
 
-    set channel [open [file join $root benches noise.sp] r]
-    set body [read $channel]
-    close $channel
+    # The includes are written out, since the deck runs here and its net names are mapped
+    set body [expand_includes [read_text [file join $root benches noise.sp]] $root]
     set body [join [lrange [split $body \n] 1 end] \n]
 
     # A drawn core is flat, so its bootstrap nets are named as signoff maps them for a deck

@@ -9,26 +9,19 @@ set work $::env(SIGNOFF_DIR)
 # SAMPLE-AND-HOLD ALONE
 # The power deck as it is, with the kit and the cells ahead of it and its
 # includes taken from the project.
-set channel [open [file join $root benches power.sp] r]
-set text [read $channel]
-close $channel
+set text [read_text [file join $root benches power.sp]]
 set title_end [string first \n $text]
 set body [string map [list ".include circuits/" ".include $root/circuits/" ".include benches/" ".include $root/benches/"] \
     [string range $text $title_end end]]
 set alone [file join $work power_alone.sp]
-set channel [open $alone w]
-puts -nonewline $channel [string range $text 0 $title_end]
-puts $channel ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
-puts -nonewline $channel $body
-close $channel
+write_text $alone "[string range $text 0 $title_end].include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n$body"
 
 # WHOLE CIRCUIT, SCANNING
 # The same tone, window and tolerances. Every channel takes the tone through its
 # own 500 ohm, and the select moves to the next channel on every rising edge of
 # hld, as the sequencer moves it.
 set scanning [file join $work power_mux.sp]
-set channel [open $scanning w]
-puts $channel [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) @ROOT@ $root] {mux_power: mean supply power at 1 MS/s with the multiplexer scanning a channel a sample
+write_text $scanning [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) @ROOT@ $root] {mux_power: mean supply power at 1 MS/s with the multiplexer scanning a channel a sample
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/mux_sample_hold.spice
@@ -76,14 +69,7 @@ Rsel7 sel7_drive sel7 50
 Vshort short_drive 0 0
 Rshort short_drive short 50
 
-* TRIM AT THE CENTRE CODE
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 {vdd}
-Vtrim2 trim2 0 {vdd}
-Vtrim1 trim1 0 {vdd}
-Vtrim0 trim0 0 {vdd}
-Vhalf half 0 {vdd}
-Vquarter quarter 0 {vdd}
+.include @ROOT@/benches/trim_centre.inc
 
 * KLU, as in the power deck
 .options klu
@@ -98,7 +84,6 @@ print power_mw
 .endc
 .end
 }]
-close $channel
 
 # SIMULATION
 set alone_mw [dict get [run_deck $alone [file join $work power_alone.log] {power_mw} ""] power_mw]

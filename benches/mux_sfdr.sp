@@ -44,14 +44,7 @@ Rsel6 deselect_drive sel6 50
 Rsel7 deselect_drive sel7 50
 Rshort deselect_drive short 50
 
-* TRIM AT THE CENTRE CODE
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 {vdd}
-Vtrim2 trim2 0 {vdd}
-Vtrim1 trim1 0 {vdd}
-Vtrim0 trim0 0 {vdd}
-Vhalf half 0 {vdd}
-Vquarter quarter 0 {vdd}
+.include benches/trim_centre.inc
 
 * KLU and device bypass, as in every multiplexer deck; their cost and error are in
 * doc/cpu.rst.

@@ -1,5 +1,7 @@
 # Integrated .noise totals split by block, and the sampled kT/C they should add up to
 
+source [file join [file dirname [info script]] text.tcl]
+
 namespace eval ::noise_budget {
     variable boltzmann 1.380649e-23
     variable mos_parts {1overf id igb igd igs rbdb rbpb rbpd rbps rbsb rd rg rs}
@@ -7,9 +9,7 @@ namespace eval ::noise_budget {
 
 # Reads "name = value" lines as ngspice prints them; any other non-blank line is an error
 proc ::noise_budget::read_values {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
 
     set values [dict create]
     set line_number 0
@@ -155,14 +155,14 @@ proc ::noise_budget::budget {hold track beta cs temp_c} {
 }
 
 # Budget of one run of the noise deck in folder, with the checks that every reader
-# of it needs. Returns the budget with the run's x, beta and cs added.
+# of it needs. Returns the budget with the run's x, beta, cs and cs_drawn added.
 proc ::noise_budget::from_run {folder temp_c} {
     # ngspice names each fact with the plot that holds it (const.beta)
     set facts [dict create]
     dict for {name value} [read_values [file join $folder noise_facts.txt]] {
         dict set facts [lindex [split $name .] end] $value
     }
-    foreach name {beta cs ron_s3 gm1 x op_failures} {
+    foreach name {beta cs cs_drawn ron_s3 gm1 x op_failures} {
         if {![dict exists $facts $name]} {
             error "noise_facts.txt has no $name"
         }
@@ -171,16 +171,17 @@ proc ::noise_budget::from_run {folder temp_c} {
         error "the operating point checks failed, see the run's log"
     }
 
+    # kT/C from the drawn MIM units, without the metal 4 coupling of an extracted core
     set result [budget [read_values [file join $folder noise_hold.txt]] \
         [read_values [file join $folder noise_track.txt]] \
-        [dict get $facts beta] [dict get $facts cs] $temp_c]
+        [dict get $facts beta] [dict get $facts cs_drawn] $temp_c]
 
     # The sampled noise must be the full kT/C, or the bench is missing a source of it.
     set ratio [dict get $result ktc_ratio]
     if {$ratio < 0.85 || $ratio > 1.15} {
         error [format "track noise is %.3f of the expected kT/C" $ratio]
     }
-    foreach name {x beta cs} {
+    foreach name {x beta cs cs_drawn} {
         dict set result $name [dict get $facts $name]
     }
     return $result

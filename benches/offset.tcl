@@ -9,8 +9,7 @@ set vvp [build_search $root $work]
 
 # DECK
 set deck [file join $work offset.sp]
-set channel [open $deck w]
-puts $channel [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
+write_text $deck [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
         @ROOT@ $root @SEARCH@ [search_netlist $vvp {{vdd/2}}]] {offset: power-up trim search with the inputs shorted
 .include @HEADER@
 .include @NETLIST@
@@ -66,7 +65,6 @@ echo "figure code31_v = $&at_code31"
 .endc
 .end
 }]
-close $channel
 
 # SIMULATION
 set figures [run_deck $deck [file join $work offset.log] \

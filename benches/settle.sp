@@ -19,20 +19,13 @@ Vsign sign 0 pwl(0 {vdd/2+0.35} 15.700u {vdd/2+0.35} 15.701u {vdd/2-0.35})
 Rsp sigp inp 500
 Rsn sign inn 500
 
-* TRIM AT THE CENTRE CODE
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 {vdd}
-Vtrim2 trim2 0 {vdd}
-Vtrim1 trim1 0 {vdd}
-Vtrim0 trim0 0 {vdd}
-Vhalf half 0 {vdd}
-Vquarter quarter 0 {vdd}
+.include benches/trim_centre.inc
 
 * KLU solves the same matrix as the default sparse solver in less time.
 .options reltol=1e-5 klu
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) i(vsigp)
 tran 5n 21.6u 15u
 
 let held = v(outp) - v(outn)
@@ -40,6 +33,16 @@ meas tran held_450n find held at=16.989u
 meas tran held_5u find held at=21.539u
 let settle_err_mv = abs(held_450n - held_5u) * 1000
 print settle_err_mv
+
+* Charge that the positive input draws from its source in a track phase, after the
+* 0.7 V step of that side and with the input steady one cycle before
+let source_current = -i(vsigp)
+meas tran kick_step integ source_current from=16u to=16.53u
+meas tran kick_steady integ source_current from=15u to=15.53u
+let kick_step_pc = kick_step * 1e12
+let kick_steady_pc = kick_steady * 1e12
+let input_cap_pf = kick_step_pc / 0.7
+print kick_step_pc kick_steady_pc input_cap_pf
 rusage cputime
 .endc
 .end

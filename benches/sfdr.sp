@@ -10,14 +10,7 @@ Vsign sign 0 sin({vdd/2} -0.35 484.375k 0 0 0)
 Rsp sigp inp 500
 Rsn sign inn 500
 
-* TRIM AT THE CENTRE CODE
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 {vdd}
-Vtrim2 trim2 0 {vdd}
-Vtrim1 trim1 0 {vdd}
-Vtrim0 trim0 0 {vdd}
-Vhalf half 0 {vdd}
-Vquarter quarter 0 {vdd}
+.include benches/trim_centre.inc
 
 * KLU solves the same matrix as the default sparse solver in less time. At a reltol
 * of 1e-4 SFDR reads 105.78 dB at tt and 93.03 dB at ss_hot, against 105.33 and

@@ -1,14 +1,14 @@
 # Worst voltage across any two terminals of the sampler devices in a transient
 
+source [file join [file dirname [info script]] text.tcl]
+
 namespace eval ::stress {}
 
 # Subcircuit definitions of SPICE files: name -> {ports lines}
 proc ::stress::read_subckts {paths} {
     set subckts [dict create]
     foreach path $paths {
-        set channel [open $path r]
-        set text [string tolower [read $channel]]
-        close $channel
+        set text [string tolower [read_text $path]]
 
         # Join continuation lines, drop comments
         set lines {}
@@ -110,9 +110,7 @@ proc ::stress::devices {subckts path subckt nodes} {
 
 # Nodes and subcircuit of one top-level instance line of a deck fragment
 proc ::stress::top_instance {path name} {
-    set channel [open $path r]
-    set text [string tolower [read $channel]]
-    close $channel
+    set text [string tolower [read_text $path]]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] eq [string tolower $name]} {

@@ -1,26 +1,23 @@
 package require json
+source [file join [file dirname [info script]] text.tcl]
 
 proc fail {message} {
     puts stderr "trim_flow: $message"
     exit 1
 }
 
-proc read_text {path} {
+proc report_text {path} {
     if {![file isfile $path]} {
         fail "missing report $path"
     }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "can't read $path: $message"
+    if {[catch {read_text $path} text]} {
+        fail "can't read $path: $text"
     }
     return $text
 }
 
 proc read_metrics {path} {
-    if {[catch {::json::json2dict [read_text $path]} metrics]} {
+    if {[catch {::json::json2dict [report_text $path]} metrics]} {
         fail "can't parse $path: $metrics"
     }
     if {[catch {dict size $metrics}]} {
@@ -80,10 +77,8 @@ set log [file join $work make.log]
 cd $work
 set command [list make -f $makefile DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=2 finish]
 if {[catch {exec {*}$command >& $log} message]} {
-    if {![catch {open $log r} channel]} {
-        set lines [split [string trimright [read $channel]] \n]
-        close $channel
-        puts stderr [join [lrange $lines end-20 end] \n]
+    if {![catch {read_text $log} text]} {
+        puts stderr [join [lrange [split [string trimright $text] \n] end-20 end] \n]
     }
     fail "the flow failed ($message), see $log"
 }
@@ -92,7 +87,7 @@ cd $root
 # REPORTS
 set logs [file join $work logs sky130hd $design base]
 set report_log [file join $logs 6_report.log]
-set text [read_text $report_log]
+set text [report_text $report_log]
 foreach corner {slow fast} {
     if {![regexp "read_liberty -corner $corner " $text]} {
         fail "the final report did not load the $corner corner ($report_log)"
@@ -102,7 +97,7 @@ foreach corner {slow fast} {
 # A name in the SDC that matches nothing drops its constraint with no more
 # than a warning, and the slack would then belong to a looser design.
 foreach path [lsort [glob -nocomplain -directory $logs *.log]] {
-    if {[regexp -line {^.*(\[WARNING STA-[0-9]+\]|Warning: There (is|are) ).*$} [read_text $path] line]} {
+    if {[regexp -line {^.*(\[WARNING STA-[0-9]+\]|Warning: There (is|are) ).*$} [report_text $path] line]} {
         fail "the constraints were not read clean: $line ([file tail $path])"
     }
 }

@@ -7,8 +7,7 @@ set vvp [build_search $root $work]
 
 # DECK
 set deck [file join $work droop.sp]
-set channel [open $deck w]
-puts $channel [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
+write_text $deck [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
         @ROOT@ $root @SEARCH@ [search_netlist $vvp 0.8]] {trim_supply_droop: trim at 1.98 V, offset read after the rail falls to 1.62 V
 .include @HEADER@
 .include @NETLIST@
@@ -19,7 +18,7 @@ puts $channel [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env
 * and 24 us, after the search has ended. Host clocks, inputs and trim lines
 * follow the rail.
 Vsupply vdd 0 pwl(0 1.98 23u 1.98 24u 1.62)
-Ibias vdd ibias 10u
+.include @ROOT@/benches/bias.inc
 Xdut inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd 0 sample_hold
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
@@ -77,7 +76,6 @@ echo "figure final_done = $&final_done"
 .endc
 .end
 }]
-close $channel
 
 # SIMULATION
 set figures [run_deck $deck [file join $work droop.log] \

@@ -21,8 +21,10 @@ XMs2p sump trke_bar vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.2
 XMs2n sumn trke_bar vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=6.525 pd=40.32 ps=50.9 $ same as XMs2p
 
 * S3 BOTTOM PLATES TO OUTPUTS
-* The on-resistance sits in the hold loop in series with Cs. It peaks at
-* 270 ohm at tt (x = 0.27 with gm1 = 0.5 mS) and at 725 ohm near 0.88 V at ss_cold.
+* The on-resistance sits in the hold loop in series with Cs. At tt it is 160 ohm at
+* mid-scale and 85 C, where the noise bench reads x = 0.13, and peaks at 270 ohm over
+* the output range at 27 C (x = 0.25 with gm1 = 0.456 mS). At ss_cold it peaks at
+* 725 ohm near 0.88 V.
 XMs3pN botp hld_buf outp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ keeps the ss_cold peak under 1 kohm
 XMs3pP botp hld_bar outp vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ twice the nfet, covers the upper half of the range
 XMs3nN botn hld_buf outn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same as XMs3pN

@@ -11,7 +11,7 @@ each of ``function``, ``stability`` and ``startup``:
 - ``signoff sim signoff/pilot_track.toml BENCH --corner ss_cold``
 - ``signoff sim signoff/pilot_track.toml BENCH --corner ff_hot --at vdd=1.62``
 - ``signoff sim signoff/pilot_track.toml BENCH --corner ff_hot --at temp=-20``
-- ``signoff sim crossings/passives.toml BENCH --corner ss_cold_low_rc,ff_hot_high_rc``
+- ``signoff sim configs/passives.toml BENCH --corner ss_cold_low_rc,ff_hot_high_rc``
 
 The third is fast and cold at 1.98 V (ff_cold), where the logic edges are fastest.
 The last two corners put the passives against the transistors: ss at 1.62 V and
@@ -182,7 +182,7 @@ start does not come earlier than cycle 19, so the 90 us transient stays.
 
 Multiplexer offset with mismatch
 --------------------------------
-``make mux-offset-samples`` runs ``signoff sim benches/mux_offset.toml mux_function
+``make mux-offset-samples`` runs ``signoff sim configs/mux_offset.toml mux_function
 --corner tt``: the ``mux_function`` deck (KLU and device bypass, extracted sampler
 core, the multiplexer schematic) with twenty fixed-seed mismatch samples. Its row
 ``mux_offset_mismatch`` holds the trimmed offset of a real channel at zero
@@ -208,3 +208,106 @@ Every sample meets the row, the largest at 0.348 mV (sample 7) and the mean at
 0.117 mV. The search runs through the short, so the mismatch of a channel's own gate
 cells is not part of what it trims. The sample-and-hold alone reads at most 0.286 mV
 over its 20 samples (``offset``).
+
+Logic at gate level
+-------------------
+``make logic-gates`` runs the logic bench on the stock flow's final netlist of
+``pilot_logic`` (``6_final.v`` of ``trim_flow``) instead of its RTL, as
+``tclsh benches/trim_logic.tcl --netlist NETLIST``. The target first reruns
+``signoff sim signoff/pilot_track.toml trim_flow --corner tt`` when the netlist is
+missing or older than the RTL, the flow configuration or the constraints. The
+netlist's module is renamed and placed under ``benches/pilot_logic_gates.sv``, which
+takes the bench's vote count and stops the run on any count but the 15 that the
+netlist was synthesised with. The cells are the kit's functional models
+(``primitives.v`` and ``sky130_fd_sc_hd.v`` of sky130_fd_sc_hd) with ``FUNCTIONAL``
+defined and ``UNIT_DELAY`` empty, so they run at zero delay. Their unit delay of
+1 ns would come after the bench reads the outputs, 1 ps after a reset change and
+100 ps after a clock edge. The testbench, the model, the cases and the lone RTL
+sequencer are those of CI. The one-vote runs are left out, because the netlist
+searches with 15 votes. A missing netlist, missing cell models or a compile error
+fails the target.
+
+We ran ``make logic-gates`` once on commit 71aa23d with the target added, from an
+empty build folder. It took 119 s of wall time and 136 s of CPU, the flow included,
+which gave the same slack as in CI (2.954 ns setup, 0.215 ns hold, no violation).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gate level
+     - RTL (CI bench)
+   * - ``failures``
+     - 4
+     - 0
+   * - ``unknown_outputs``
+     - 552
+     - 0
+   * - ``mismatch_delta_max_lsb``
+     - 0.1771
+     - 0.1771
+   * - ``mismatch_residual_max_mv``
+     - 0.3005
+     - 0.3005
+   * - ``vote_share_15_pct``
+     - 0.00
+     - 0.00
+   * - ``vote_wrong_code_15_pct``
+     - 8.00
+     - 8.00
+
+Every miss of the run is in the directed cases that put X or Z on ``cmp`` during
+the search. The span, stuck, reset and timing cases, the sequencer, the six mismatch
+seeds and the 15-vote runs pass with the same figures as the RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ``cmp`` during the search
+     - Failures
+     - Unknown outputs
+   * - ``cmp unknown (X)``
+     - X on every edge
+     - 1
+     - 151
+   * - ``cmp floating (Z)``
+     - Z on every edge
+     - 1
+     - 153
+   * - ``majority 0``
+     - votes of 1 with the rest 0, X or Z
+     - 1
+     - 123
+   * - ``majority 1``
+     - votes of 1 with the rest 0, X or Z
+     - 1
+     - 123
+   * - ``reset at edge 5``
+     - left over from ``majority 1``
+     - 0
+     - 2
+
+The RTL reads ``cmp`` through ``cmp === 1'b1``, so an X or Z counts as a vote
+"below". Synthesis reduces that compare to the input itself, and in the netlist
+``cmp`` reaches the vote count and the majority through an input buffer and plain
+gates. The cell models read a Z at a cell input as X and pass X on, so the first
+unknown vote makes the count unknown, and with it the bit being decided and every
+bit after it. Each of the four searches ends with an unknown code, which the bench
+prints as ``trim 2147483647 half 1`` (its text for code -1), and the outputs stay
+unknown until the next reset. The two samples in ``reset at edge 5`` are the hld and
+trk edges before its first reset, which still show the code that ``majority 1``
+left. These cases cannot pass at gate level because the gates have no counterpart
+to ``===``. In silicon an undriven or mid-rail ``cmp`` has no defined value either,
+and the cells that it reaches can read it differently. The host must therefore
+drive ``cmp`` to a valid level. After ``done`` the code holds whatever ``cmp``
+carries, so the X and Z of the timing case pass at gate level too.
+
+The target prints every failure line and the unknown lines as a count and the first
+line of each case, marked ``known X/Z miss`` or ``miss``, and the counts as
+``known_xz_failures``, ``known_xz_unknown_outputs``, ``other_failures`` and
+``other_unknown_outputs``. It exits non-zero only on misses outside the known X and
+Z cases. Failing on the known ones would leave the target failing on every run, so
+that a new fault in the netlist would not change its result. In a copy of the
+netlist with one NAND2 replaced by a NOR2, the sequencer cases gave misses of their
+own and the bench exited non-zero.

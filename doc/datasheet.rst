@@ -43,7 +43,7 @@ Pins
      - trim code from ``trim_sar``
    * - ``ibias``
      - in
-     - 10 uA bias current drawn from VDD
+     - 10 uA bias current into the pin, from a source on VDD
    * - ``vdd``, ``vss``
      - supply
      - 1.62 to 1.98 V
@@ -335,12 +335,29 @@ change error at tt read 0.0082 mV with it and 0.0004 mV without it there.
 Switch and OTA noise, and the choice of x
 -----------------------------------------
 The hold-loop noise and the settling time constant depend on x = 2 Ron gm1, with Ron
-the S3 switch in series with Cs in hold. ``make sweep-x`` sweeps S3 from 36 to 0.9 um
-(``doc/sweeps.rst``): the noise at 85 C rises from 100.7 uV at x = 0.05 to 112.1 uV at
-x = 2.3, while the hold time constant stays at 14.3 to 15.0 ns, because the OTA is
-compensated by its output load and S3 only adds a pole near 150 MHz. We chose
+the S3 switch in series with Cs in hold. Every x here is read by the ``noise`` bench
+at mid-scale in the hold operating point at 85 C (Ron = 160 ohm and gm1 = 0.404 mS in
+the product), not at the peak of Ron over the output range. ``make sweep-x`` sweeps S3
+from 36 to 0.9 um (``doc/sweeps.rst``). The noise at 85 C rises from 100.7 uV at
+x = 0.05 to 112.1 uV at x = 2.3, while the hold time constant stays at 14.2 to
+15.0 ns, because the OTA is compensated by its output load and S3 only adds a pole
+near 150 MHz.
+
+ECE1371 Lecture 10, Noise in SC Circuits (slides 21 to 26, and slide 29 for the
+differential form) solves a loop that the sampling capacitor alone band-limits
+through the switches and 1/gm1. With Cs = 3 pF, gm1 = 0.404 mS and nf = 2.60 from the
+OTA's hold operating point, its noise falls from 94.6 to 87.8 uV over the same sweep
+and its time constant rises from 7.6 to 16.0 ns (dashed in the plot, from
+``doc/plots/x_lecture.tcl``). The two agree on the sampled part, 57.4 uV, and part in
+hold. Here the output load sets the band whatever Ron is, so a larger Ron neither
+cuts the OTA's noise nor slows the loop, and the noise of S3 grows with it. The
+comparison therefore puts x at the low end, against the lecture's trend. We chose
 x = 0.13 (S3 nfet 14 um, pfet 28 um), where the noise is 102.4 uV at tt and the phase
-margin 78.3 deg. From ``.noise`` at tt and 85 C in the ``noise`` run of CI (an
+margin 78.3 deg. A wider S3 would save at most 1.7 uV (x = 0.05, 2.6 times the
+width), and a narrower one costs 9.7 uV and 3.8 deg by x = 2.3, with the time
+constant within 0.5 ns either way. The S3 gate drive, the only power that x moves,
+changes by less than 1.3 uW of the 0.201 mW.
+From ``.noise`` at tt and 85 C in the ``noise`` run of CI (an
 estimate, extracted core), the switches give 14.0% of the noise power, the OTA 64.3%,
 and the 500 ohm sources 19.1%. The sampled part is 57.4 uV (2kT/(beta Cs) with
 beta = 0.959) and the hold part 84.8 uV.
@@ -356,10 +373,135 @@ cycles for the references to settle, ``quarter`` goes off and the search decides
 clearing a bit when the comparator reads above its threshold. ``quarter`` then goes on
 again, which centres the residual on the threshold. ``done`` rises and ``cal_busy``
 falls on the 106th rising edge of ``trk`` after reset (106 us at 1 MS/s), and the code
-is kept until the next reset. An unknown ``cmp`` counts as 0. The residual is
+is kept until the next reset. The RTL counts an unknown ``cmp`` as 0, which the gates
+do not, so the host must drive ``cmp`` at all times (see Integration). The residual is
 (1/4 + delta) LSB plus the comparator's threshold error, with delta the step error of
 the DAC at the code found. A code trimmed at 1.98 V holds when the supply falls to
 1.62 V (0.283 mV left, own check ``trim_supply_droop``).
+
+``trim_sar`` alone has these pins (``VOTES`` = 15 held samples per decision):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - ``trk``, rising edge
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low, sets the centre code
+   * - ``cmp``
+     - in
+     - host comparator decision, 1 when the held output is above its threshold
+   * - ``trim[4:0]``, ``half``, ``quarter``
+     - out
+     - trim code to the sample-and-hold
+   * - ``cal_busy``
+     - out
+     - high from reset until the search ends
+   * - ``done``
+     - out
+     - high once the code is final, until the next reset
+
+Integration
+-----------
+Figures in this section without another source come from runs outside CI on the
+circuits of this release, named with each figure (``doc/corners.rst``).
+
+**Supply, bias and power-up.** The supply may ramp from zero with every capacitor
+empty. ``ibias`` takes 10 uA into the pin from a source on VDD; the benches use a
+PMOS mirror on the same supply (``benches/bias_mirror.inc``), which delivers 9.93 to
+10.01 uA over the corners. The pin sits at 0.77 V (ff_hot) to 0.90 V (ss_cold), so the
+source must stay in saturation with 0.72 V across it at 1.62 V. Other bias currents
+were not run. The output common mode is within 20 mV of its reference 10 us after the
+supply (``startup`` row) and 10 us after a bias that arrives 5 us after the supply
+(own check ``startup_late_bias``, about 1 mV at ss_cold and ss_hot, but 99 mV 4 us
+after the bias). The trim search makes its first decision 16 cycles after ``rst_n``
+is released, so the bias must be there at least 10 us before that; releasing ``rst_n``
+once the bias is present is always safe. ``done`` then rises on the 106th rising edge
+of ``trk``, and the first sample taken as data is the second hold after it
+(``held_valid``), about 108 us after the release at 1 MS/s.
+
+**Clocks.** Every figure was taken with 1 ns edges from 50 ohm and these edges in
+each 1 us cycle; slower edges and other rates were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - High
+     - Requirement
+   * - ``trk``
+     - 0 to 530 ns
+     - falls at least 10 ns before ``hld`` rises
+   * - ``trke``
+     - 0 to 525 ns
+     - falls 5 ns before ``trk``; its falling edge is the sampling instant, when
+       S2 opens and the charge on Cs is fixed
+   * - ``hld``
+     - 540 to 990 ns
+     - falls at least 10 ns before ``trk`` rises
+
+Clock jitter was not simulated. An rms jitter of the falling ``trke`` edge of 30 ps
+limits the SNR of a full-scale 484 kHz tone to 80.8 dB by 20 log10(1/(2 pi f sigma)),
+7 dB above the SNDR of the table.
+
+**Comparator.** The held output is valid at 989 ns. The host comparator must latch
+there and hold its decision through the next track, because ``trim_sar`` reads
+``cmp`` on the next rising edge of ``trk``. The benches model a threshold error of
+0.1 mV, which the residual of the search includes. The host must always drive
+``cmp`` to a valid logic level and never leave it floating or mid-rail: the rule that
+reads an unknown ``cmp`` as 0 holds only in RTL simulation, and on the synthesised
+netlist an undriven level can set any trim bit (``make logic-gates``).
+
+**Input.** Each input charges its Cs through the bootstrapped switch and must settle
+within the 530 ns of track; every figure was taken from 500 ohm. A full-scale step of
+0.7 V on one side draws 2.11 (ff_hot) to 2.60 pC (ss_cold) from its source in the
+track that follows, an effective input capacitance of 3.02 to 3.72 pF, and a steady
+input draws 0.04 to 0.05 pC a sample (``settle`` with 2 pF loads in ``make
+sweep-load``). The input common mode was run at VDD/2 and at VDD/2 + 50 mV (the
+``function`` bench and the stress check); lower values were not run.
+
+**Output.** Every row was taken with 2 pF per side, the host's sampling capacitors.
+``make sweep-load`` ran 0.5 to 4 pF per side at tt, ss_cold and ff_hot: the hold-loop
+phase margin stays at 71.3 deg or more (0.5 pF at ff_hot), the common-mode margin at
+76.3 deg or more, and the settling error at 0.0022 mV or less. The gain from the
+sampled input to the held output is 1 - 89 ppm at tt (``function``).
+
+**Supply current.** The ``vdd`` pin alone, with the host's mirror taken out, draws
+95.6 uA (ss_hot), 101.3 uA (tt) and 110.3 uA (ff_hot) at 1 MS/s with a full-scale
+tone (``power`` at every corner, outside CI).
+
+**Layout.** The drawn sampler core is 121.93 um by 210.41 um (25,655 um2), its
+outline from the GDS of ``make layout``. Magic extracts about 131.7 fF between the
+metal 4 over each sampling capacitor and its metal 3 plate, in parallel with each
+3 pF Cs (about 4.4%), and 23.2 fF on each bootstrap capacitor. The MIM layer shields
+that coupling in the device, so the extracted netlist overstates both. The ``noise``
+bench therefore takes the sampled kT/C from the drawn MIM units of one Cs (3.00 pF at
+tt), not from the extracted 3.13 pF.
+
+**Operating ranges.**
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - Sample rate
+     - 1 MS/s, with the clock edges above
+   * - Input
+     - 1.4 Vpp differential, common mode VDD/2 to VDD/2 + 50 mV, from 500 ohm
+   * - Output load
+     - 0.5 to 4 pF per side
+   * - Bias
+     - 10 uA into ``ibias``
 
 Curves
 ------

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, with only the specification and
 the plan to hand. Each finding below was worked as a concrete case, then fixed in the
-plan. A second reading of the plan added R12 to R14, which were worked
-by hand. R12 was then run on the circuit: in the ``noise`` bench at tt and 85 C, run
+plan. A second reading of the plan added R12 to R14, worked on paper as the
+first ones were. R12 was then run on the circuit: in the ``noise`` bench at tt and 85 C, run
 outside CI with a copy of the deck whose source resistors were silent, the track
 ``.noise`` result fell from 51.5 to 47.4 uV, 0.81 of 2kT/(beta Cs), a
 smaller loss than the review's case because S2 (3.2 kohm) dominates the track
@@ -12,8 +12,9 @@ resistance here. The plan was read
 once more after the first circuit, which added R15 to R20, and R21 to R24 came
 from the model, logic and sweep runs. The multiplexer section of the plan was
 reviewed with the sampler's circuits, failure notes and CPU notes, which added R25
-to R29. The last column names the test or run that covers each finding,
-or says that it is still planned.
+to R29. A review of the landed sample-and-hold, which read its netlists, benches,
+model, logic and documents and reran benches on copies, added R30 to R39. The last
+column names the test or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -31,13 +32,14 @@ or says that it is still planned.
      - high
      - The cell adds in the direction of a rising code, is off during the search
        and on after it.
-     - ``offset`` rows at tt (20 samples). The logic-bench case with known offsets
-       is planned.
+     - ``offset`` rows at tt (20 samples); the span case of ``trim_logic``, with
+       known offsets from 20 LSB below to 20 LSB above the threshold.
    * - R2
      - The summing nodes and the CMFB node had no DC path, so ``.op`` put the output
        common mode at a rail and ``.ac`` and ``.noise`` ran around a saturated OTA.
      - high
-     - Bench-only 1 Tohm paths to the mid-hold voltages of a settling run, and
+     - Bench-only paths to the mid-hold voltages of a settling run (1 Tohm in the
+       plan, 100 Mohm in the benches, see ``doc/failures.rst``), and
        operating-point checks that fail the bench. Records and trim decisions start
        after 16 cycles.
      - ``noise`` and ``stability`` print and check their operating points;
@@ -48,8 +50,8 @@ or says that it is still planned.
      - high
      - The host comparator is a latch strobed at 989 ns that holds its decision.
        An unknown ``cmp`` reads as 0.
-     - ``offset`` bench comparator. Logic-bench cases for a stuck and an unknown
-       ``cmp`` are planned.
+     - ``offset`` bench comparator; the stuck, unknown and floating ``cmp`` cases
+       of ``trim_logic`` (RTL only, see R33).
    * - R4
      - Built as drawn, ``sump`` drove the input beside ``outp`` and the hold loop
        latched to a rail.
@@ -63,15 +65,16 @@ or says that it is still planned.
        not restore the summing nodes within track and S3 put a pole in the loop.
      - high
      - lvt devices for S2, S3, S4 and the CMFB switches.
-     - ``function``, ``settle``, ``sfdr`` and ``pm_hold`` at ss_cold. The own check
-       of switch resistance at ss_cold and the slow-and-cold crossing are planned.
+     - ``function``, ``settle``, ``sfdr`` and ``pm_hold`` at ss_cold; own check
+       ``switch_ron`` at ss_cold; ``make crossings`` (``doc/corners.rst``).
    * - R6
      - A trim current fixed by ``ibias`` moves the span and the LSB with 1/gm1,
        about 30% across the corners.
      - medium
-     - Span and LSB are stated at the output. The unit current must track gm1.
-     - ``offset`` rows at tt. The gm1-tracking DAC and the own check of span and
-       LSB on every corner are planned.
+     - Span and LSB are stated at the output. A gm1-tracking unit was dropped (R13,
+       R16): the unit stays on ``ibias`` and is sized so that the span stays above
+       20 mV at every corner.
+     - ``offset`` rows at tt; own check ``dac_span`` at every corner.
    * - R7
      - At turn-off the gate pull-down cascode of the bootstrapped switch saw 2.4 to
        2.8 V at ff_hot.
@@ -80,15 +83,16 @@ or says that it is still planned.
        the gate pull-down is enabled a few gate delays later.
      - Own stress check on the ``function`` run at ff_hot (every terminal pair of
        every ``sampler_core`` device, fail above 1.98 V), its code tested in
-       ``tests/stress.test``. In the ``signoff run`` of ``make test`` the boosted
-       path reads 1.967 V and a logic inverter's rail overshoot 2.016 V, listed
-       as unmet after three attempts.
+       ``tests/stress.test``. In the clean-clone CI run on commit 525ce37 the
+       boosted path reads 1.9812 V and the ``ready`` output of a bootstrap driver
+       2.0504 V, listed as unmet after six attempts (``doc/failures.rst``).
    * - R8
      - The noise budget assumed nf of 2 and no flicker, and reached 117 to 131 uV
        at ff_hot.
      - medium
-     - nf of 2.8, current sources at L of 2 um or more, and a 1 pF band limit per
-       output.
+     - Current sources at L of 2 um or more and a band limit per output, first
+       1 pF, now two 1.5 pF units (3 pF) because nf came out near 2.6 and the kit's
+       channel noise is high (``doc/failures.rst``).
      - ``noise`` row at 85 C on every corner, with the switch, OTA and flicker
        shares.
    * - R9
@@ -125,9 +129,9 @@ or says that it is still planned.
      - medium
      - The replica must be driven from a supply-independent voltage difference. A
        check must trim at 1.98 V and measure the offset at 1.62 V with the code
-       kept. The first-cut DAC takes its unit current from ``ibias`` and does not
-       use a ladder tap.
-     - Planned with the gm1-tracking DAC; listed in ``signoff/pending``.
+       kept. The DAC takes its unit current from ``ibias`` and uses no ladder tap,
+       so its correction does not scale with VDD.
+     - Own check ``trim_supply_droop`` (trim at 1.98 V, offset read at 1.62 V).
    * - R14
      - With one comparator decision per bit, noise of about 100 uV makes the last
        decision wrong in a few percent of power-ups, leaving 0.62 mV. Noiseless
@@ -135,8 +139,8 @@ or says that it is still planned.
      - medium
      - ``trim_sar`` takes a majority of ``VOTES`` held samples per bit (15 in the
        product). The transistor bench, whose transients are noiseless, sets one.
-     - ``offset`` bench with one vote. The vote under injected noise is planned in
-       the model.
+     - ``offset`` bench with one vote; the vote cases of ``trim_logic`` with the
+       model's noise at the ff_hot and ss_cold LSB, 15 votes against one.
    * - R15
      - The ``sfdr`` record started at 16 us, inside the settling of ``vcmi``, and
        S2 (5.5 kohm at ss_cold) set most of the track time constant, so the
@@ -210,7 +214,7 @@ or says that it is still planned.
    * - R22
      - The plan gives the hold time constant as (2 Ron + 1/gm1) C over x. The
        loop is compensated by its output load, so S3 only adds a pole near
-       150 MHz and the time constant stays at 14.3 to 15.0 ns for x from 0.05 to
+       150 MHz and the time constant stays at 14.2 to 15.0 ns for x from 0.05 to
        2.3.
      - low
      - None in the circuit. The datasheet reports the measured curve, and x was
@@ -293,3 +297,103 @@ or says that it is still planned.
        a sample as data only while ``held_valid`` is high.
      - logic-bench cases at the end of the search; ``mux_function`` checks
        ``held_valid`` low on the hold that sampled the short.
+   * - R30
+     - ``cmfb`` made the 10 pF ``vcmi`` decoupling one ``cap_mim_m3_1`` square of
+       70.56 um, while the kit's generator draws at most 30 um a side, so the
+       schematic could not be drawn as it stood.
+     - medium
+     - Six units of 28.7 um. Every other MIM of the circuits is at most 27.24 um.
+       The 31.47 um host load capacitors of the benches stand for the host's and
+       are not drawn.
+     - ``startup``, ``sfdr`` (record start) and ``function`` rows at every corner.
+   * - R31
+     - Every bench fed ``ibias`` from an ideal source, present from t = 0 with
+       unlimited compliance while the supply ramped, so the bias start-up was never
+       exercised. With the bias arriving 4 to 5 us late at ss_cold the output
+       common mode was still 25 mV off at 10 us.
+     - medium
+     - Every bench feeds ``ibias`` from a PMOS mirror on the same supply, fed by the
+       host's 10 uA reference. The ``startup`` row keeps its definition, and the
+       datasheet tells the host to release the trim search only once the bias is
+       there.
+     - Own check ``startup_late_bias``: the common mode 10 us after a bias that
+       arrives 5 us after the supply, at most 20 mV at ss_cold and ss_hot (about
+       1 mV, against about 97 mV 4 us after the bias).
+   * - R32
+     - ``model_agree`` compared two SFDR figures near 106 dB, where a gain, offset
+       or lag error of the model would still pass. The model assumed exact half
+       and quarter cells, and applied the hold settling on top of a staircase fit
+       that already contained it.
+     - medium
+     - An own check that bounds the sample-by-sample difference of the two
+       records, the largest spurs printed side by side, a run of ``model_agree``
+       with the main-gate fault, the half and quarter cells measured in the block
+       runs, and the settling applied once. Not built yet.
+     - Listed in ``signoff/pending`` (``model_agree_samples``).
+   * - R33
+     - ``cmp`` read as 0 when unknown holds only in RTL. On the synthesised netlist
+       the ``===`` compare is a plain wire, and the X and Z cases of the logic bench
+       fail.
+     - medium
+     - The datasheet requires the host to drive ``cmp`` to a valid level at all
+       times. The X and Z cases stay in the bench.
+     - ``make logic-gates``, outside CI: the logic bench on the flow's final netlist
+       with the kit's cell models (``doc/corners.rst``). Its four failures and 552
+       unknown outputs all fall in the X and Z cases, which it lists as known
+       misses.
+   * - R34
+     - Magic extracts about 131.7 fF between the metal 4 over each sampling
+       capacitor and its metal 3 plate, about 4.4% of Cs, and 23.2 fF on each
+       bootstrap capacitor, which the MIM layer shields in the device. The kT/C
+       part of the noise estimate used the extracted Cs.
+     - low
+     - The ``noise`` bench reads the drawn MIM units of one Cs as well and takes
+       kT/C from them. The datasheet states the caveat.
+     - ``noise`` row; the ``drawn-cs`` case of ``tests/noise.test``, which holds the
+       bench's units to those of ``sampler_core``.
+   * - R35
+     - The x co-design was not held against its source. The lecture's loop is
+       band-limited by Cs alone, where noise falls as x rises, and ``make sweep-x``
+       shows the opposite trend.
+     - low
+     - The lecture's noise and time constant, with this circuit's Cs, gm1 and nf,
+       are drawn beside the measured curves, and the chosen x is stated as the
+       result of that comparison.
+     - ``make plots`` (``doc/plots/x_lecture.tcl``); ``doc/sweeps.rst``.
+   * - R36
+     - The datasheet lacked what an integrator needs: input capacitance and
+       kickback, time to the first valid sample, clock and comparator rules,
+       output load range, bias and supply current, common-mode range, gain error,
+       outline and operating ranges.
+     - medium
+     - An integration section with each of them, and a pin table of ``trim_sar``.
+     - ``settle`` (kickback charge, at every corner), ``function`` (gain error),
+       ``power`` at every corner outside CI, ``make sweep-load`` (host load from
+       0.5 to 4 pF), own check ``startup_late_bias``.
+   * - R37
+     - The spectrum plot hung its bars from 0 dBc, a limit lay outside its plot's
+       axes, the noise plot did not mark the chosen x and the layout picture had no
+       scale.
+     - low
+     - Bars from the bottom of the axis with the floor masked, limits and keys
+       inside the axes, the chosen x marked, a 50 um scale bar.
+     - ``make plots`` and ``make layout-picture``.
+   * - R38
+     - Figures no longer true: the band-limit capacitor, older stress, start-up and
+       power figures, a CPU log older than its benches, "planned" entries of this
+       table for work that was done, and two definitions of x under one name.
+     - low
+     - Each figure now names its run or is updated, and both definitions of x are
+       named where they are used.
+     - This table, ``doc/failures.rst``, ``doc/cpu.rst``, the datasheet.
+   * - R39
+     - The trim-at-the-centre block was copied into seven decks, ``noise.sp`` and
+       ``stability.sp`` repeated their leaf wiring, DC paths and settling run, the
+       Tcl benches had their own file readers and five ``name = value`` parsers,
+       and the configurations outside CI were spread over four folders.
+     - low
+     - Includes for each shared part of a deck (``trim_centre.inc``,
+       ``leaves.inc``, ``settling_run.inc``, ``hold_track_op.inc``, ``bias.inc``),
+       one Tcl helper (``benches/text.tcl``), and ``configs/`` for every
+       configuration outside CI.
+     - Every row of CI runs the included decks.

@@ -16,8 +16,9 @@ against the 20 mV row. The ``sfdr`` bench refused to start its record.
 Fix: Cr is 0.4 pF, so two thirds of the error goes each cycle. Cr only loads the
 outputs in track, when S4 shorts them. ``vcmo`` was moved to its own resistor string and
 its decoupling cut to 1 pF, because the summing nodes kick ``vcmi`` each cycle and a
-shared string passed five sixths of that kick to ``vcmo``. In the ``signoff run`` of
-``make test`` the ``startup`` bench now reads 0.27 mV at tt and 0.39 mV at worst.
+shared string passed five sixths of that kick to ``vcmo``. The ``startup`` bench then
+read 0.27 mV at tt and 0.39 mV at worst in the ``signoff run`` of ``make test``. The
+datasheet gives the figures of the present circuit.
 
 Bench DC paths too weak
 -----------------------
@@ -60,9 +61,11 @@ Noise over the limit at ff_hot
 With a 1 pF band-limiting capacitor per output, the ``noise`` bench read 131.8 uV at
 ff_hot and 85 C against the 130 uV row (hold 116 uV, 73% of it from the OTA). A
 ``.noise`` run of the OTA alone at tt put its noise factor near 5 on the budget's
-scale, where 2.8 was planned, because the kit's channel noise is high. The band limit is now 1.5 pF per output, which gives 124.4 uV at ff_hot. The
-closed loop slows by about 14%, and the ``settle`` bench still reads 0.0017 mV at
-ss_hot.
+scale, where 2.8 was planned, because the kit's channel noise is high. The band limit
+was raised to 1.5 pF per output, which gave 124.4 uV at ff_hot, with the closed loop
+about 14% slower and the ``settle`` bench at 0.0017 mV at ss_hot. It is now two 1.5 pF
+units, 3 pF per output, where the clean-clone CI run on commit 525ce37 read 109.1 uV at
+ff_hot.
 
 Static output common-mode error
 -------------------------------
@@ -81,7 +84,7 @@ The new tail-replica leg was pulled down by one DAC unit (0.13 uA) against 4.6 p
 folding-source gates, so after a cold supply ramp the folding sources turned on only at
 9.7 us (tt) and 11.5 us (ss_cold). The ``startup`` bench read 205 mV. A start-up
 circuit now pulls the leg with 5 uA while its drain is low and turns off once it runs.
-The ``startup`` bench reads 0.27 mV at tt.
+The ``startup`` bench then read 0.27 mV at tt.
 
 Bootstrap stress at ff_hot
 --------------------------
@@ -104,7 +107,7 @@ three were made on the redrawn core.
 3. A weak long pfet holds the cascode node up during hold and turns off two gate
    delays after the boost enable, so the gate sits 13.5 mV above vss before the kicks.
    The boosted path now reads 1.9666 V at ff_hot. It costs about 9 uA per switch in
-   hold (the ``power`` bench reads 0.186 mW at tt).
+   hold (the ``power`` bench read 0.186 mW at tt then).
 
 The worst pair was then 2.0157 V on the schematic and 2.0285 V on the first drawn
 core, the output of a delay-line inverter kicked past its rail by its routing. At
@@ -132,9 +135,12 @@ worst pair. Their figures come from ``signoff sim signoff/pilot_track.toml funct
    driver's ``ready`` outputs, and was not kept.
 
 The check reads every device of the whole circuit and prints the worst pair of each
-block. At ff_hot the ``cmfb`` clock buffers read 2.0118 V and ``flip_switches``
-1.9916 V, so the stress row stays unmet at 2.0416 V (boosted path 1.9898 V) and is
-listed in ``signoff/pending``.
+block. After the sixth attempt it read 2.0416 V (boosted path 1.9898 V). With the
+bootstrap driver split from the gate cells (next note), the clean-clone CI run on
+commit 525ce37 reads 2.0504 V on the ``ready`` output of a bootstrap driver, with the
+boosted path at 1.9812 V, the ``cmfb`` clock buffers at 2.0118 V and
+``flip_switches`` at 1.9916 V. The check stays unmet and is listed in
+``signoff/pending``.
 
 Bootstrap driver split from the gate cells
 ------------------------------------------
@@ -254,7 +260,7 @@ common mode within 20 mV of ``vcmo``, the start-up bound of the specification.
 Trim DAC span and decoder
 -------------------------
 Figures from ``signoff sim signoff/pilot_track.toml offset --corner tt --samples 0 -j 1``
-and ``signoff sim benches/trim_checks.toml dac_span --samples 0``.
+and ``signoff sim configs/own_checks.toml dac_span --samples 0``.
 
 - The span spread 1.68 between ss_cold and ff_hot, because the 0.5 um unit shifts its
   Vt over the corners 1.22 times as much as the 4 um reference fingers. A 1.2/18 unit

@@ -6,14 +6,18 @@ import klayout.lay as lay
 
 gds_file, png_file = sys.argv[1], sys.argv[2]
 longest = 1000
+bar_um = 50
 
-# The longer side of the image is fixed and the other follows the cell's aspect ratio
+# The longer side of the image is fixed and the other follows the cell's aspect ratio.
+# A strip below the cell holds the scale bar.
 layout = db.Layout()
 layout.read(gds_file)
 outline = layout.top_cell().dbbox()
-scale = longest / max(outline.width(), outline.height() * 1.1)
-width = round(outline.width() * scale)
-height = round(outline.height() * 1.1 * scale)
+strip = 0.08 * outline.height()
+shown_box = db.DBox(outline.left - 2, outline.bottom - strip, outline.right + 12, outline.top + 2)  # room for the port labels
+scale = longest / max(shown_box.width(), shown_box.height())
+width = round(shown_box.width() * scale)
+height = round(shown_box.height() * scale)
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -35,5 +39,15 @@ while not layer.at_end():
     view.set_layer_properties(layer, properties)
     layer.next()
 
-view.zoom_fit()
+# SCALE BAR
+view.set_config("ruler-color", "#000000")
+bar = lay.Annotation()
+bar.p1 = db.DPoint(outline.left, outline.bottom - strip / 2)
+bar.p2 = db.DPoint(outline.left + bar_um, outline.bottom - strip / 2)
+bar.style = lay.Annotation.StyleRuler
+bar.outline = lay.Annotation.OutlineDiag
+bar.fmt = f"{bar_um} um"
+view.insert_annotation(bar)
+
+view.zoom_box(shown_box)
 view.save_image(png_file, width, height)

@@ -23,7 +23,7 @@ Noise and hold time constant over x
 ``make sweep-x`` writes ``flip_switches`` with S3's nfets from 36 to 0.9 um wide, the
 pfets at twice the nfet as in the product, and runs for each width::
 
-    signoff sim sweeps/x.toml noise stability --corner tt -D s3_width=WIDTH -j 2
+    signoff sim configs/sweep_x.toml noise stability --corner tt -D s3_width=WIDTH -j 2
 
 The ``noise`` bench runs at 85 C through the noise row's own ``at``, and reads x at its
 hold operating point with mid-scale inputs. gm1 stays at 0.404 mS there, so only Ron
@@ -135,16 +135,125 @@ of the differential loop gain in hold. The 14 um row is the product.
      - 74.5
 
 The noise rises by 11.4 uV from x = 0.05 to 2.3, nearly all of it in the hold part, and
-the switches' share grows from 14% to 23%. The time constant does not follow
-(2Ron + 1/gm)C here. The OTA is compensated by its output load, and S3 sits in the
-feedback branch, where its resistance only adds a pole far above the 11 MHz
-crossover. The phase margin falls by 4.3 degrees at x = 2.3, which puts that pole
-near 150 MHz. The crossover itself moves by only 5% over the sweep. Below x = 0.3 the noise curve is flat to within 3 uV, so the product's x = 0.13
-costs 1.7 uV against an S3 2.6 times wider and keeps 28 uV of margin to the noise row
-and 7.6 uV to its stretch.
+the switches' share grows from 14% to 23%. The crossover moves by only 5% over the
+sweep. The phase margin falls by 4.3 degrees at x = 2.3, which puts the pole that S3
+adds near 150 MHz.
 
 Note that x and the noise are read at 85 C and the time constant at 27 C, as in the
-rows that they stand for.
+rows that they stand for. Every x in this section, in the datasheet and in its plot
+is the ``noise`` bench's, with Ron of S3 at mid-scale (160 ohm in the product). The
+peak of Ron over the output range is larger. ``switch_res`` reads 270 ohm at tt and
+27 C, and with gm1 at 27 C (0.456 mS) that gives x = 0.25 for the product.
+
+Against the lecture's solution
+------------------------------
+ECE1371 Lecture 10, Noise in SC Circuits, slides 21 to 26, solves the integrating phase
+of an SC stage whose OTA is a transconductance with no load capacitance, so that C1
+alone band-limits the loop through the switches and 1/gm1. The time constant is
+(2Ron + 1/gm1)·C1 and the noise in that phase kT/C1·(4/3·nf + x)/(1 + x), to which
+the sampling phase adds kT/C1. Slide 29 doubles the switch and sampling terms for a
+differential stage. ``doc/plots/x_lecture.tcl`` evaluates these at the swept x into
+``doc/data/x_lecture.dat`` (dashed in ``doc/datasheet_noise_x.png``), at 85 C with
+this circuit's values:
+
+- C1 = Cs = 3 pF per side. The ``noise`` bench reads 3.13 pF with the wiring and
+  beta = 0.959, so beta·Cs is 3.00 pF.
+- gm1 = 0.4045 mS, XMINP at the hold operating point of the ``noise`` bench at tt
+  and 85 C (``noise_facts.txt``).
+- nf = 1 + (gm of the folding sources + gm of the sink)/gm1 = 1 + (0.482 + 0.166)/0.4045
+  = 2.60, from the same operating point with the gm of every finger printed, which
+  ``noise_facts.txt`` does not record. Like the lecture's table, this leaves out the
+  cascodes. The table gives 2.5 for a folded cascode whose input pair runs at half
+  the Veff of its loads.
+- The lecture's 2Ron is the whole switch resistance in series with C1, two switches
+  there. In hold only S3 is in series with Cs, so the lecture's x for this circuit is
+  Ron·gm1, half of the x above, and its time constant is (Ron + 1/gm1)·Cs.
+
+.. list-table:: Lecture against ``make sweep-x``, tt, noise at 85 C (``doc/data/x_lecture.dat``, ``doc/data/x.dat``)
+   :header-rows: 1
+
+   * - x
+     - Noise, lecture (uV)
+     - Noise, measured (uV)
+     - Hold part, lecture (uV)
+     - Hold part, measured (uV)
+     - Time constant, lecture (ns)
+     - Time constant, measured (ns)
+   * - 0.050
+     - 94.6
+     - 100.7
+     - 75.2
+     - 82.8
+     - 7.6
+     - 15.0
+   * - 0.130
+     - 94.1
+     - 102.4
+     - 74.6
+     - 84.8
+     - 7.9
+     - 14.5
+   * - 0.302
+     - 93.2
+     - 103.6
+     - 73.5
+     - 86.3
+     - 8.5
+     - 14.3
+   * - 0.727
+     - 91.5
+     - 105.6
+     - 71.2
+     - 88.6
+     - 10.1
+     - 14.3
+   * - 2.326
+     - 87.8
+     - 112.1
+     - 66.4
+     - 96.3
+     - 16.0
+     - 14.3
+
+The two agree on the sampled part. 2kT/C1 with 3 pF gives 57.4 uV, and so does the
+bench's 2kT/(beta·Cs), which it takes over the 53.9 uV that the track ``.noise`` reads
+at tt (``doc/failures.rst``). They part in hold from the first point on. The
+lecture's hold part falls from 75.2 to 66.4 uV over the sweep, and the measured one
+rises from 82.8 to 96.3 uV, so the totals are 6 uV apart at x = 0.05 and 24 uV apart
+at 2.3. The time constants cross near x = 2. Below that the loop is up to twice as
+slow as the lecture's, and above it the lecture's keeps growing as 1 + x/2. Its
+figures use gm1 at 85 C. At 27 C, where the loop's were read, gm1 is 0.456 mS and
+the lecture's time constant would be about 11% shorter.
+
+The lecture's trend comes from the band. A larger Ron narrows it, which cuts the
+OTA's part as 1/(1 + x) and keeps the switches' part under kT/C1, so the noise falls
+as x rises and the loop slows. Here each output carries the 3 pF band-limit capacitor
+and the 2 pF host load, and the loop's time constant is about CL/(beta·gm1). The
+14.5 ns at 27 C corresponds to 6.3 pF per output with the CMFB capacitors and the
+wiring. S3 sits in the feedback branch, where it only adds its pole near 150 MHz, so
+Ron neither narrows the band nor slows the loop. The OTA's part therefore does not
+fall. It rises from 80.3 to 85.7 uV over the sweep, as the phase margin falls. The
+switches' part grows with Ron over a fixed band. Above about 400 ohm the hold noise
+power rises by 0.72 uV^2 per ohm, which is 4kT·Ron of the two S3 switches over a noise
+bandwidth of 1/(4τ) with τ = 13.7 ns, close to the loop's own.
+
+The chosen x follows from this comparison. In the lecture a larger x trades a slower
+loop for lower noise, and a small x is the power-efficient end, since gm1 then sets
+the settling. Here the output load sets the band and the settling whatever x is, so
+x moves only the noise, the phase margin and the drive of the S3 gates. We keep
+x = 0.13 (S3 nfet 14 um, pfet 28 um):
+
+- A lower x saves little. At x = 0.05 S3 is 2.6 times wider, the noise 1.7 uV lower
+  and the time constant 0.5 ns longer.
+- A higher x costs noise. The noise rises by 1.2 uV at x = 0.3 and by 9.7 uV at 2.3,
+  where the phase margin is 3.8 degrees lower. The time constant stays within
+  0.3 ns.
+- x moves the power only through the S3 gates, about 0.25 pF in the product, which
+  the hld buffers charge and discharge once a cycle (an estimated 0.8 uW at 1.8 V
+  and 1 MS/s). That is 2.1 uW at x = 0.05 and 0.05 uW at 2.3, against 0.201 mW in
+  all.
+- At x = 0.13 the noise keeps 28 uV of margin to the noise row and 7.6 uV to its
+  stretch.
 
 SFDR over supply, with the transmission-gate baseline
 -----------------------------------------------------
@@ -165,9 +274,9 @@ lines changed.
 ``make sweep-supply`` runs the product ``sfdr`` bench and the baseline's ``sfdr_tg``
 bench from one configuration::
 
-    signoff sim sweeps/supply.toml sfdr sfdr_tg --corner tt,ss_27 --at vdd=1.98,1.89,1.80,1.71,1.62 -j 2
+    signoff sim configs/sweep_supply.toml sfdr sfdr_tg --corner tt,ss_27 --at vdd=1.98,1.89,1.80,1.71,1.62 -j 2
 
-The slow corner is ``ss_27`` of ``sweeps/supply.toml``: ss devices at 27 C with the
+The slow corner is ``ss_27`` of ``configs/sweep_supply.toml``: ss devices at 27 C with the
 passives high, as in the specification's ss corners. The tone is bin 31 of 64
 (484.375 kHz) at 1.4 Vpp differential, around VDD/2 at every supply.
 
@@ -222,7 +331,7 @@ no longer draw equal and opposite currents from ``vcmi`` during track. pilot-tra
 baseline deck that lets ``vcmi`` move 500 uV (``vcmo`` and the common mode keep their
 limits) was run once::
 
-    signoff sim sweeps/supply.toml sfdr_tg_vcmi --corner tt --at vdd=1.62 -j 1
+    signoff sim configs/sweep_supply.toml sfdr_tg_vcmi --corner tt --at vdd=1.62 -j 1
 
 It started its record at cycle 19, as pilot-track does, and read 58.8 dB SFDR and
 58.0 dB SNDR with HD3 largest. This figure is not in ``doc/data/supply.dat``.
@@ -232,7 +341,7 @@ SFDR at three input frequencies
 ``make sweep-frequency-transistors`` writes the ``sfdr`` deck with the tone on bin
 ``{tone_bin}`` of 64 and runs it at tt and 1.8 V::
 
-    signoff sim sweeps/frequency.toml sfdr_tone --corner tt --at tone_bin=3,15,31 -j 2
+    signoff sim configs/sweep_frequency.toml sfdr_tone --corner tt --at tone_bin=3,15,31 -j 2
 
 ``sweeps/tone_post.tcl`` passes the bin from ``SIGNOFF_TONE_BIN`` to
 ``spectrum::analyse``.
@@ -281,6 +390,9 @@ Not run
 - The frequency sweep off tt, and the x sweep off tt or with mismatch.
 - The x sweep's settling as a transient. The time constant comes from the loop gain
   only.
+- The gm of the folding sources and the sink at the other S3 widths. The lecture's
+  curves take the product's nf at every x, and its gm1, which the sweep holds at
+  0.404 mS.
 
 CPU time
 --------

@@ -1,11 +1,11 @@
+source [file join [file dirname [info script]] .. benches text.tcl]
+
 proc read_runs {path} {
     global cpu_seconds
     if {![file exists $path]} {
         return [dict create]
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
 
     set runs [dict create]
     foreach line [split $text \n] {
@@ -83,9 +83,7 @@ proc write_table {path header rows} {
         }
         lappend lines [string trimright [join $cells "  "]]
     }
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    write_text $path "[join $lines \n]\n"
     puts [join $lines \n]
 }
 
@@ -141,12 +139,10 @@ proc frequency {table log bins} {
 proc pfet_width {folder width} {
     global failures
     set path [file join $folder flip_switches_s3_$width.spice]
-    if {[catch {open $path r} channel]} {
+    if {[catch {read_text $path} text]} {
         dict set failures "S3 $width um" "no $path"
         return nan
     }
-    set text [read $channel]
-    close $channel
     if {![regexp -line {^XMs3pP .* w=(\S+) } $text -> pfet]} {
         dict set failures "S3 $width um" "no XMs3pP width in $path"
         return nan

@@ -1,16 +1,4 @@
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [info script]] .. benches text.tcl]
 
 # Each edit must match exactly as often as expected, so that a changed product file
 # stops the sweep instead of quietly sweeping the product.
@@ -35,6 +23,7 @@ proc baseline {folder} {
 
     set fixture [read_text benches/fixture.inc]
     set fixture [edit $fixture {^(Xdut .*) sample_hold$} {\1 sample_hold_tg} 1 benches/fixture.inc]
+    set fixture [edit $fixture {^\.include bias\.inc$} ".include [file normalize benches/bias.inc]" 1 benches/fixture.inc]
     write_text [file join $folder fixture_tg.inc] $fixture
 
     set deck [read_text benches/sfdr.sp]
@@ -107,6 +96,36 @@ proc flip {width folder} {
     write_text [file join $folder flip_switches_s3_$width.spice] [join $lines \n]
 }
 
+# HOST LOAD
+# The host's sampling capacitor of each side comes in as the side of one MIM square,
+# host_side in um, so one deck of each bench serves every load of a sweep.
+proc load {folder} {
+    set host {^(XCL[pn] out[pn] 0 sky130_fd_pr__cap_mim_m3_1) w=31\.47 l=31\.47$}
+    set sized {\1 w={host_side} l={host_side}}
+
+    set leaves [read_text benches/leaves.inc]
+    set leaves [edit $leaves $host $sized 2 benches/leaves.inc]
+    foreach name {bias trim_centre} {
+        set leaves [edit $leaves "^\\.include $name\\.inc\$" ".include [file normalize benches/$name.inc]" 1 benches/leaves.inc]
+    }
+    write_text [file join $folder leaves_load.inc] $leaves
+
+    set fixture [read_text benches/fixture.inc]
+    set fixture [edit $fixture $host $sized 2 benches/fixture.inc]
+    set fixture [edit $fixture {^\.include bias\.inc$} ".include [file normalize benches/bias.inc]" 1 benches/fixture.inc]
+    write_text [file join $folder fixture_load.inc] $fixture
+
+    set deck [read_text benches/stability.sp]
+    set deck [edit $deck {\A(stability:.*)$} {\1, host load swept} 1 benches/stability.sp]
+    set deck [edit $deck {^\.include benches/leaves\.inc$} ".include [file join $folder leaves_load.inc]" 1 benches/stability.sp]
+    write_text [file join $folder stability_load.sp] $deck
+
+    set deck [read_text benches/settle.sp]
+    set deck [edit $deck {\A(settle:.*)$} {\1, host load swept} 1 benches/settle.sp]
+    set deck [edit $deck {^\.include benches/fixture\.inc$} ".include [file join $folder fixture_load.inc]" 1 benches/settle.sp]
+    write_text [file join $folder settle_load.sp] $deck
+}
+
 lassign $argv command
 switch -- $command {
     baseline {
@@ -121,7 +140,11 @@ switch -- $command {
         if {[llength $argv] != 3} { error "usage: variants.tcl flip WIDTH FOLDER" }
         flip [lindex $argv 1] [lindex $argv 2]
     }
+    load {
+        if {[llength $argv] != 2} { error "usage: variants.tcl load FOLDER" }
+        load [file normalize [lindex $argv 1]]
+    }
     default {
-        error "usage: variants.tcl baseline|tone|flip ..."
+        error "usage: variants.tcl baseline|tone|flip|load ..."
     }
 }

@@ -123,4 +123,24 @@ test read-file {ngspice print layout} -setup {
     removeFile values.txt
 } -result {onoise_total 5.0000000000e-05 beta 8.8e-01}
 
+# DRAWN CS OF THE NOISE DECK
+# The MIM units that the deck measures for kT/C must be those of one Cs in sampler_core.
+proc mim_units {path pattern} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set units {}
+    foreach {match w l} [regexp -all -inline -line -nocase "^$pattern\\s.*cap_mim_m3_1\\s+w=(\\S+)\\s+l=(\\S+)" $text] {
+        lappend units [list $w $l]
+    }
+    return [lsort $units]
+}
+
+test drawn-cs {the noise deck's drawn Cs units match one side of sampler_core} -body {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set deck [mim_units [file join $root benches noise.sp] {XCdrawn\d+ drawn_top drawn_bottom}]
+    set core [mim_units [file join $root circuits sampler_core.spice] {XCsp\d+ sump botp}]
+    list [llength $core] [expr {$deck eq $core}]
+} -result {2 1}
+
 cleanupTests

@@ -4,12 +4,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source benches/text.tcl
 
 proc listed {name} {
-    set channel [open signoff/pending r]
-    set text [read $channel]
-    close $channel
-    return [regexp -line "^own:$name\\s+\\S+" $text]
+    return [regexp -line "^own:$name\\s+\\S+" [read_text signoff/pending]]
 }
 
 set passed 0
@@ -33,22 +31,13 @@ proc report {name ok message {ran 1}} {
     }
     puts $line
     if {$::mode eq "--beside"} {
-        set channel [open $::beside_log a]
-        puts $channel $line
-        close $channel
+        append_line $::beside_log $line
     }
 }
 
 # Reads "name = number" lines of one bench's post output
 proc figures {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach {match name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
-        dict set values $name $value
-    }
-    return $values
+    return [name_values [read_text $path]]
 }
 
 # SAMPLER STRESS AT FF_HOT
@@ -63,9 +52,7 @@ proc stress_check {post {name stress_ff_hot}} {
         return
     }
     set worst [dict get $values stress_v]
-    set channel [open $post r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $post] \n]
     set blocks [lsearch -all -inline -glob $lines "stress block *"]
     if {[llength $blocks] == 0} {
         report $name 0 "no worst pair of any block in $post" 0
@@ -117,7 +104,7 @@ if {$mode eq "--from"} {
 # signoff run does not run this deck, so it runs here with or without --from.
 proc dac_span_check {} {
     set out build/own/dac_span
-    if {[catch {exec signoff sim benches/trim_checks.toml dac_span --samples 0 -j 2 --out $out 2>@1} output]} {
+    if {[catch {exec signoff sim configs/own_checks.toml dac_span --samples 0 -j 2 --out $out 2>@1} output]} {
         report dac_span 0 "the dac_span deck did not run: [lindex [split $output \n] end]" 0
         return
     }
@@ -147,7 +134,7 @@ proc dac_span_check {} {
 # rail falls to 1.62 V, at tt. Also run here in both modes.
 proc droop_check {} {
     set out build/own/trim_supply_droop
-    if {[catch {exec signoff sim benches/trim_checks.toml trim_supply_droop --corner tt --samples 0 -j 1 --out $out 2>@1} output]} {
+    if {[catch {exec signoff sim configs/own_checks.toml trim_supply_droop --corner tt --samples 0 -j 1 --out $out 2>@1} output]} {
         report trim_supply_droop 0 "the droop bench did not run: [lindex [split $output \n] end]" 0
         return
     }
@@ -169,18 +156,42 @@ proc droop_check {} {
             $offset [dict get $values offset_1v98_mv] [dict get $values offset_untrimmed_mv] \
             [dict get $values trim_code] [dict get $values trim_half]]
 }
+# START-UP WITH A LATE BIAS
+# The host's reference current arrives 5 us after the supply. The output common mode
+# must be within 20 mV of its reference 10 us after the bias, at ss_cold and ss_hot.
+proc late_bias_check {} {
+    set out build/own/startup_late_bias
+    if {[catch {exec signoff sim configs/own_checks.toml startup_late_bias --corner ss_cold,ss_hot --samples 0 -j 2 --out $out 2>@1} output]} {
+        report startup_late_bias 0 "the late-bias bench did not run: [lindex [split $output \n] end]" 0
+        return
+    }
+    set ok 1
+    set parts {}
+    foreach corner {ss_cold ss_hot} {
+        set log [file join $out spec startup_late_bias $corner run.log]
+        if {![file exists $log]} {
+            report startup_late_bias 0 "no late-bias run at $corner in $out" 0
+            return
+        }
+        if {[catch {numbers_of [name_values [read_text $log]] {cm_bias_mv cm_supply_mv ibias_pin_v} $log} values]} {
+            report startup_late_bias 0 $values 0
+            return
+        }
+        set error [dict get $values cm_bias_mv]
+        if {$error > 20} {
+            set ok 0
+        }
+        lappend parts [format "%s %.3f mV (%.1f mV 4 us after the bias, pin at %.3f V)" \
+            $corner $error [dict get $values cm_supply_mv] [dict get $values ibias_pin_v]]
+    }
+    report startup_late_bias $ok "common mode 10 us after the bias at most 20 mV: [join $parts {, }]"
+}
 # SWITCH RESISTANCE AND LADDER TAPS AT SS_COLD
 # S2 must stay below the 500 ohm source plus the input switch, S3 under 1 kohm over
 # the output range, and S4 short enough to clear the outputs within track. The ladder
 # taps must sit at VDD/2 (vcmo) and 0.6 VDD (vcmi).
 proc switch_check {log} {
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach {match name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $text] {
-        dict set values $name $value
-    }
+    set values [figures $log]
     foreach name {s2_ohm s3_ohm s4_ohm vcmi_v vcmo_v} {
         if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
             report switch_ron 0 "no figure $name in $log" 0
@@ -222,9 +233,7 @@ proc beside_results {path} {
         report beside_checks 0 "no $path: the checks beside the signoff run did not run" 0
         return
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [read_text $path]] \n]
     if {![regexp {^beside: (\d+) passed, (\d+) failed, (\d+) missed$} [lindex $lines end] -> good bad listed]} {
         report beside_checks 0 "$path has no closing count" 0
         return
@@ -243,13 +252,12 @@ if {$mode eq "--from"} {
     set counts [list $passed $failed $missed]
     dac_span_check
     droop_check
+    late_bias_check
     switch_run
     if {$mode eq "--beside"} {
         lassign $counts passed_before failed_before missed_before
-        set channel [open $beside_log a]
-        puts $channel [format "beside: %d passed, %d failed, %d missed" \
+        append_line $beside_log [format "beside: %d passed, %d failed, %d missed" \
             [expr {$passed - $passed_before}] [expr {$failed - $failed_before}] [expr {$missed - $missed_before}]]
-        close $channel
     }
 }
 

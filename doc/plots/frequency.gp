@@ -5,7 +5,7 @@ set xlabel "Input frequency (kHz)"
 set ylabel "dB"
 set xrange [0:510]
 set yrange [60:115]
-set key bottom left
+set key center center Left reverse
 set grid
 plot "doc/data/frequency_model.dat" using 2:5 with linespoints title "SFDR, model without noise", \
      "doc/data/frequency_model.dat" using 2:4 with linespoints title "SNDR, model with 85 C noise", \

@@ -5,7 +5,7 @@ set xlabel "Supply (V)"
 set ylabel "SFDR (dB)"
 set xrange [1.6:2.0]
 set yrange [50:120]
-set key bottom right
+set key at graph 0.02, graph 0.64 top left Left reverse
 set grid
 set datafile missing "nan"
 plot "doc/data/supply.dat" using 1:2 with linespoints title "pilot-track, tt", \

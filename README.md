@@ -155,7 +155,7 @@ the OTA's DAC leg stands for them with the same unit.
 - `make crossings` runs `function`, `stability` and `startup` at the crossings of the
   specification's ranges and at ff_cold, outside CI (`doc/corners.rst`).
 - `make mux-offset-samples` runs `mux_function` at tt with 20 fixed-seed mismatch
-  samples (`benches/mux_offset.toml`), outside CI (`doc/corners.rst`).
+  samples (`configs/mux_offset.toml`), outside CI (`doc/corners.rst`).
 - `make flow` runs the stock OpenROAD flow on `pilot_logic` (the `trim_flow` bench).
 - `make sweeps` runs the sweeps outside CI: `sweep-x`, `sweep-frequency-model`,
   `sweep-frequency-transistors` and `sweep-supply` (`doc/sweeps.rst`, `doc/model.rst`).
@@ -177,11 +177,11 @@ failed is listed in `signoff/pending`.
 | `circuits/` | one subcircuit a file |
 | `benches/` | ngspice decks, the command benches (`offset`, droop, `model`, `model_agree`, `trim_logic`, `trim_flow`, `mux_power`), the spectrum, noise and stress code |
 | `logic/` | `trim_sar.sv`, `channel_sequencer.sv`, the top `pilot_logic.sv` and their d_cosim wrappers |
-| `model/` | `sample_hold.sv`, the real-number model, and the configuration of its frequency sweep |
+| `model/` | `sample_hold.sv`, the real-number model |
 | `flow/` | the OpenROAD-flow-scripts configuration and SDC of `pilot_logic` |
 | `sweeps/` | the transistor sweeps outside CI and the transmission-gate baseline |
 | `layout/` | `sampler_core.tcl`, the Magic script of the sampler core |
 | `signoff/` | `pilot_track.toml`, `sampler_core.toml`, `mux_sample_hold.toml`, the locked limits, `pending` |
-| `crossings/` | the configuration of the passives-against-transistors corners |
+| `configs/` | the signoff configurations of runs outside CI: the benches of the own checks, the crossings with passives against transistors, the multiplexer's mismatch samples and the sweeps |
 | `tests/` | Tcl tests of the spectrum, noise and stress code, own checks, test cases, planted faults |
 | `doc/` | datasheet, model, sweeps, design review, failures, CPU times, corner runs, plots and their scripts |
