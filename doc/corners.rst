@@ -209,6 +209,84 @@ Every sample meets the row, the largest at 0.348 mV (sample 7) and the mean at
 cells is not part of what it trims. The sample-and-hold alone reads at most 0.286 mV
 over its 20 samples (``offset``).
 
+Integration runs
+----------------
+These runs give the integration figures of the datasheet, on the circuits of commit
+68bb5ff (extracted sampler core, the other leaves schematic, the host's bias mirror
+in every bench).
+
+``signoff sim signoff/pilot_track.toml power --corner tt,ss_cold,ss_hot,ff_hot -j 4``
+gives the current of the ``vdd`` pin alone (the mirror's two branches taken out), the
+bias current that the mirror delivers and the voltage of the ``ibias`` pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power with the mirror (mW)
+     - ``vdd`` pin (uA)
+     - Bias (uA)
+     - ``ibias`` pin (V)
+   * - tt
+     - 0.2183
+     - 101.3
+     - 9.973
+     - 0.840
+   * - ss_cold
+     - 0.1872
+     - 95.65
+     - 9.928
+     - 0.900
+   * - ss_hot
+     - 0.1872
+     - 95.59
+     - 9.949
+     - 0.874
+   * - ff_hot
+     - 0.2580
+     - 110.3
+     - 10.01
+     - 0.774
+
+``signoff sim configs/own_checks.toml startup_late_bias --corner ss_cold,ss_hot -j 2``,
+which the own checks also run, starts the host's reference 5 us after the supply
+has reached its value. The output common mode is 0.956 mV (ss_cold) and 1.061 mV
+(ss_hot) from its reference 10 us after the bias, and 98.7 and 95.6 mV 4 us after
+it. Its CPU time is part of the own checks in ``doc/cpu.rst``.
+
+``make sweep-load`` runs ``stability`` and ``settle`` with the host capacitor of each
+side swept over about 0.5, 1, 2 and 4 pF (one MIM square of 15.7, 22.17, 31.47 and
+44.5 um) at tt, ss_cold and ff_hot. It took 1232 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Hold margin (deg), tt / ss_cold / ff_hot
+     - CM margin (deg)
+     - Settling error (mV)
+   * - 0.5 pF
+     - 74.4 / 76.8 / 71.3
+     - 85.2 / 76.3 / 86.2
+     - 0.0011 / 0.0006 / 0.0004
+   * - 1 pF
+     - 75.9 / 78.1 / 73.1
+     - 85.6 / 77.3 / 86.5
+     - 0.0013 / 0.0008 / 0.0004
+   * - 2 pF
+     - 78.3 / 80.2 / 75.9
+     - 86.3 / 79.1 / 87.0
+     - 0.0019 / 0.0011 / 0.0003
+   * - 4 pF
+     - 81.2 / 82.7 / 79.4
+     - 87.3 / 81.6 / 87.8
+     - 0.0022 / 0.0009 / 0.0000
+
+The ``settle`` runs of the same sweep give the charge that one input draws in the
+track after a 0.7 V step of its side, 2.349 pC at tt, 2.601 pC at ss_cold and
+2.113 pC at ff_hot with 2 pF loads, and 0.049, 0.043 and 0.043 pC with the input
+steady. The load moves them by less than 0.1%.
+
 Logic at gate level
 -------------------
 ``make logic-gates`` runs the logic bench on the stock flow's final netlist of
