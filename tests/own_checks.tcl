@@ -191,7 +191,11 @@ proc late_bias_check {} {
 # the output range, and S4 short enough to clear the outputs within track. The ladder
 # taps must sit at VDD/2 (vcmo) and 0.6 VDD (vcmi).
 proc switch_check {log} {
-    set values [figures $log]
+    # A meas line carries its point after the value (s3_ohm = 7.2e+02 at= 8.8e-01)
+    set values [dict create]
+    foreach {match name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} [read_text $log]] {
+        dict set values $name $value
+    }
     foreach name {s2_ohm s3_ohm s4_ohm vcmi_v vcmo_v} {
         if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
             report switch_ron 0 "no figure $name in $log" 0
