@@ -46,7 +46,7 @@ proc run_deck {deck log names {prefix "figure "}} {
         fail "ngspice failed, see $log: $message"
     }
     set text [scan_log $log ngspice]
-    if {[catch {numbers_of [name_values $text $prefix] $names $log} figures]} {
+    if {[catch {numbers_of [all_numbers [name_values $text $prefix] $log] $names $log} figures]} {
         fail $figures
     }
     return $figures

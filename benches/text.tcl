@@ -21,11 +21,23 @@ proc append_line {path line} {
 
 # NAME = VALUE LINES
 # Every "name = value" line of a text whose name starts with prefix, as a dict of
-# the names without it. Other lines are left alone.
+# the names without it, in the form that print and echo write. Other lines, such as
+# a meas line with its point after the value, are left alone.
 proc name_values {text {prefix ""}} {
     set values [dict create]
-    foreach {match name value} [regexp -all -inline -line "^\\s*$prefix\(\[^\\s=\]+\)\\s*=\\s*\(\\S+\)\\s*\$" $text] {
+    foreach {match name value} [regexp -all -inline -line "^$prefix\(\\w+\) = \(\\S+\)\\s*\$" $text] {
         dict set values $name $value
+    }
+    return $values
+}
+
+# An error that names the first value that is not a number, so that a garbled
+# figure fails wherever it stands
+proc all_numbers {values where} {
+    dict for {name value} $values {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            error "figure $name in $where is not a number: $value"
+        }
     }
     return $values
 }

@@ -131,7 +131,7 @@ proc run_bench {image label arguments names} {
     if {[regexp -line {^(FATAL|ERROR|.*[Ss]egmentation).*$} $text line]} {
         fail "vvp $label reported: $line"
     }
-    if {[catch {numbers_of [name_values $text] $names $log} figures]} {
+    if {[catch {numbers_of [all_numbers [name_values $text] $log] $names $log} figures]} {
         fail "$label: $figures"
     }
     dict set figures log $log

@@ -408,8 +408,10 @@ the DAC at the code found. A code trimmed at 1.98 V holds when the supply falls 
 
 Integration
 -----------
-Figures in this section without another source come from runs outside CI on the
-circuits of this release, named with each figure (``doc/corners.rst``).
+Every figure here is from transistors with the extracted sampler core and the other
+leaves schematic. The ``settle`` and ``function`` figures come from the clean-clone
+CI run on commit 68bb5ff, and the others from the runs outside CI named with them,
+on the circuits of that commit (``doc/corners.rst``).
 
 **Supply, bias and power-up.** The supply may ramp from zero with every capacitor
 empty. ``ibias`` takes 10 uA into the pin from a source on VDD; the benches use a
@@ -459,17 +461,17 @@ netlist an undriven level can set any trim bit (``make logic-gates``).
 
 **Input.** Each input charges its Cs through the bootstrapped switch and must settle
 within the 530 ns of track; every figure was taken from 500 ohm. A full-scale step of
-0.7 V on one side draws 2.11 (ff_hot) to 2.60 pC (ss_cold) from its source in the
-track that follows, an effective input capacitance of 3.02 to 3.72 pF, and a steady
-input draws 0.04 to 0.05 pC a sample (``settle`` with 2 pF loads in ``make
-sweep-load``). The input common mode was run at VDD/2 and at VDD/2 + 50 mV (the
+0.7 V on one side draws 2.11 (ff_hot), 2.35 (tt) to 2.60 pC (ss_hot) from its source
+in the track that follows, an effective input capacitance of 3.02 to 3.72 pF, and a
+steady input draws 0.043 to 0.049 pC a sample (``settle``). The input common mode was run at VDD/2 and at VDD/2 + 50 mV (the
 ``function`` bench and the stress check); lower values were not run.
 
 **Output.** Every row was taken with 2 pF per side, the host's sampling capacitors.
 ``make sweep-load`` ran 0.5 to 4 pF per side at tt, ss_cold and ff_hot: the hold-loop
 phase margin stays at 71.3 deg or more (0.5 pF at ff_hot), the common-mode margin at
 76.3 deg or more, and the settling error at 0.0022 mV or less. The gain from the
-sampled input to the held output is 1 - 89 ppm at tt (``function``).
+sampled input to the held output is 1 - 89 ppm at tt and between 1 - 165 ppm
+(ss_hot) and 1 - 142 ppm (ss_cold) at the other corners (``function``).
 
 **Supply current.** The ``vdd`` pin alone, with the host's mirror taken out, draws
 95.6 uA (ss_hot), 101.3 uA (tt) and 110.3 uA (ff_hot) at 1 MS/s with a full-scale

@@ -335,3 +335,12 @@ The ``model`` bench read the noise run's files with its own copy of the post scr
 steps and left out the check that the track noise is the full kT/C. Both now call one
 procedure, ``noise_budget::from_run``, with all the checks.
 
+Own check reader too strict
+---------------------------
+When the own checks moved to the shared ``name = value`` reader of
+``benches/text.tcl``, the clean-clone CI run on commit 68bb5ff failed ``switch_ron``
+as "could not run": the S3 figure of the ``switch_res`` bench is a ``meas`` line,
+which carries its point after the value (``s3_ohm = 7.248e+02 at= 8.8e-01``), and the
+shared reader takes only lines in the form that ``print`` writes. The check reads its
+log with its own pattern again, and the same log then passes (S2 425.5, S3 724.8 and
+S4 5318 ohm at ss_cold).
