@@ -14,22 +14,14 @@ dict set parameters noise_v [list 0 V "off, as in the noiseless transistor trans
 model::print_parameters $parameters
 
 # TRANSISTORS
-set channel [open [file join $root benches sfdr.sp] r]
-set text [read $channel]
-close $channel
-set lines [split $text \n]
+set lines [split [read_text [file join $root benches sfdr.sp]] \n]
 set deck [file join $work sfdr.sp]
-set channel [open $deck w]
-puts $channel [lindex $lines 0]
-puts $channel ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
-puts $channel [string map [list "include circuits/" "include $root/circuits/" "include benches/" "include $root/benches/"] \
-    [join [lrange $lines 1 end] \n]]
-close $channel
+write_text $deck [join [list [lindex $lines 0] \
+    ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)" \
+    [string map [list "include circuits/" "include $root/circuits/" "include benches/" "include $root/benches/"] \
+        [join [lrange $lines 1 end] \n]]] \n]\n
 
-run_deck_in $work $deck [file join $work sfdr.log] "sfdr run"
-set channel [open [file join $work sfdr.log] r]
-set log [read $channel]
-close $channel
+set log [run_deck_in $work $deck [file join $work sfdr.log] "sfdr run"]
 if {![regexp -line {^record starts at cycle (\d+):} $log -> record_start]} {
     fail "the sfdr run wrote no record, see $work/sfdr.log"
 }
@@ -53,5 +45,12 @@ puts [format "sfdr_transistor_db = %.3f" [dict get $transistor sfdr_db]]
 puts [format "sfdr_model_db = %.3f" [dict get $model sfdr_db]]
 puts [format "spur_bin_transistor = %d" [dict get $transistor spur_bin]]
 puts [format "spur_bin_model = %d" [dict get $model spur_bin]]
+puts [format "spur_transistor_dbc = %.3f" [dict get $transistor spur_dbc]]
+puts [format "spur_model_dbc = %.3f" [dict get $model spur_dbc]]
+puts [format "largest spur: transistors bin %d at %.2f dBc (model %.2f dBc there), model bin %d at %.2f dBc (transistors %.2f dBc there)" \
+    [dict get $transistor spur_bin] [dict get $transistor spur_dbc] \
+    [spectrum::bin_dbc $model_record 64 31 [dict get $transistor spur_bin]] \
+    [dict get $model spur_bin] [dict get $model spur_dbc] \
+    [spectrum::bin_dbc $transistor_record 64 31 [dict get $model spur_bin]]]
 puts [format "sample_difference_uv = %.2f" [expr {$largest * 1e6}]]
 puts [format "sfdr_delta_db = %.3f" [expr {abs([dict get $model sfdr_db] - [dict get $transistor sfdr_db])}]]

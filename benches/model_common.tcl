@@ -14,7 +14,6 @@ namespace eval ::model {
     variable sample_instant 526e-9    ;# trke falls from 525 to 526 ns
     variable hold_time 450e-9
     variable settle_hold 5e-6
-    variable first_level_cycle 19
 }
 
 # STIMULUS
@@ -24,7 +23,7 @@ proc ::model::schedule {} {
     variable staircase_levels
     variable ramp_levels
     variable ramp_slope
-    set cycles [list {code0 0 0} {code31 0 0} {centre 0 0}]
+    set cycles [list {code0 0 0} {code31 0 0} {half_off 0 0} {quarter_off 0 0} {centre 0 0}]
     for {set i 0} {$i < $staircase_levels} {incr i} {
         lappend cycles [list static [expr {-0.7 + 1.4 * $i / ($staircase_levels - 1)}] 0]
     }
@@ -47,7 +46,7 @@ proc ::model::input_points {cycles} {
     foreach entry $cycles {
         incr cycle
         lassign $entry kind level slope
-        if {$kind in {code0 code31 centre}} {
+        if {$kind ni {static ramp settle}} {
             continue
         }
         set start [expr {$level - $slope * $ramp_lead}]
@@ -73,6 +72,44 @@ proc ::model::pwl {points sign} {
     return "pwl($text)"
 }
 
+# Trim pins of each kind of cycle: {trim4 trim3 trim2 trim1 trim0 half quarter}
+proc ::model::trim_bits {kind} {
+    switch -- $kind {
+        code0       {return {0 0 0 0 0 0 0}}
+        code31      {return {1 1 1 1 1 0 0}}
+        half_off    {return {0 1 1 1 1 0 1}}
+        quarter_off {return {0 1 1 1 1 1 0}}
+        default     {return {0 1 1 1 1 1 1}}
+    }
+}
+
+# One PWL source a trim pin. A pin changes 2 ns into a cycle, while the input
+# switches are closed and the output is shorted.
+proc ::model::trim_sources {cycles} {
+    set pins {trim4 trim3 trim2 trim1 trim0 half quarter}
+    set state [trim_bits centre]
+    set points [lmap bit $state {expr {$bit ? "0 {vdd}" : "0 0"}}]
+    set cycle 15
+    foreach entry $cycles {
+        incr cycle
+        set next [trim_bits [lindex $entry 0]]
+        for {set pin 0} {$pin < [llength $pins]} {incr pin} {
+            set old [expr {[lindex $state $pin] ? "{vdd}" : 0}]
+            set new [expr {[lindex $next $pin] ? "{vdd}" : 0}]
+            if {$old ne $new} {
+                lset points $pin [format "%s %.12g %s %.12g %s" [lindex $points $pin] \
+                    [expr {$cycle * 1e-6 + 2e-9}] $old [expr {$cycle * 1e-6 + 3e-9}] $new]
+            }
+        }
+        set state $next
+    }
+    set text ""
+    foreach pin $pins pwl $points {
+        append text "V$pin $pin 0 pwl($pwl)\n"
+    }
+    return $text
+}
+
 proc ::model::block_deck {header netlist root reltol} {
     variable hold_time
     variable settle_hold
@@ -94,7 +131,8 @@ proc ::model::block_deck {header netlist root reltol} {
         @HOLD_START@ [format %.12g [expr {($last + 0.540) * 1e-6}]] \
         @HOLD_EDGE@ [format %.12g [expr {($last + 0.541) * 1e-6}]] \
         @HOLD_END@ [format %.12g $hold_end] @HOLD_FALL@ [format %.12g [expr {$hold_end + 1e-9}]] \
-        @STOP@ [format %.12g [expr {$hold_end + 50e-9}]] @MEASURES@ $measures @RELTOL@ $reltol] {model blocks: DAC end codes, hold-loop staircase, track-path ramps, long hold
+        @STOP@ [format %.12g [expr {$hold_end + 50e-9}]] @MEASURES@ $measures @RELTOL@ $reltol \
+        @TRIM@ [trim_sources $cycles]] {model blocks: DAC end codes, hold-loop staircase, track-path ramps, long hold
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/sample_hold.spice
@@ -117,16 +155,10 @@ Rsp sigp inp 500
 Rsn sign inn 500
 
 * TRIM
-* Code 0 in cycle 16 and code 31 in cycle 17, half and quarter off for both, then
-* the centre code again, one cycle before the first level.
-Vtrim4 trim4 0 pwl(0 0 17.002u 0 17.003u {vdd} 18.002u {vdd} 18.003u 0)
-Vtrim3 trim3 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 17.002u 0 17.003u {vdd})
-Vtrim2 trim2 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 17.002u 0 17.003u {vdd})
-Vtrim1 trim1 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 17.002u 0 17.003u {vdd})
-Vtrim0 trim0 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 17.002u 0 17.003u {vdd})
-Vhalf half 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 18.002u 0 18.003u {vdd})
-Vquarter quarter 0 pwl(0 {vdd} 16.002u {vdd} 16.003u 0 18.002u 0 18.003u {vdd})
-
+* Code 0 and code 31 with half and quarter off, the centre code with the half cell
+* off and then the quarter cell off, and the centre code one cycle before the first
+* level
+@TRIM@
 * KLU solves the same matrix as the default sparse solver in less time.
 .options reltol=@RELTOL@ klu
 .control
@@ -172,32 +204,24 @@ proc ::model::residual {xs ys powers coefficients} {
 proc ::model::noise_85 {root work} {
     set folder [file join $work noise85]
     file mkdir $folder
-    set channel [open $::env(SIGNOFF_HEADER) r]
-    set header [read $channel]
-    close $channel
+    set header [read_text $::env(SIGNOFF_HEADER)]
     if {![regsub -line {^\.temp\s+\S+$} $header {.temp 85} header]} {
         fail "the corner header has no .temp line"
     }
     set header_85 [file join $folder header.spice]
-    set channel [open $header_85 w]
-    puts $channel $header
-    close $channel
+    write_text $header_85 $header
 
     # The includes are written out, since the deck runs here and its net names are mapped
     set body [expand_includes [read_text [file join $root benches noise.sp]] $root]
     set body [join [lrange [split $body \n] 1 end] \n]
 
     # A drawn core is flat, so its bootstrap nets are named as signoff maps them for a deck
-    set channel [open $::env(SIGNOFF_NETLIST) r]
-    set netlist [read $channel]
-    close $channel
+    set netlist [read_text $::env(SIGNOFF_NETLIST)]
     if {![regexp -line -nocase {^\.subckt\s+bootstrap_gate\s} $netlist]} {
         set body [string map {xcore.xswp. xcore.xswp_ xcore.xswn. xcore.xswn_} $body]
     }
     set deck [file join $folder noise.sp]
-    set channel [open $deck w]
-    puts $channel "model noise: the noise deck at 85 C\n.include $header_85\n.include $::env(SIGNOFF_NETLIST)\n$body"
-    close $channel
+    write_text $deck "model noise: the noise deck at 85 C\n.include $header_85\n.include $::env(SIGNOFF_NETLIST)\n$body\n"
 
     run_deck_in $folder $deck [file join $folder noise.log] "noise run"
     if {[catch {noise_budget::from_run $folder 85} budget]} {
@@ -213,24 +237,15 @@ proc ::model::noise_85 {root work} {
 proc ::model::block_parameters {root work reltol} {
     variable hold_time
     variable ramp_slope
-    variable first_level_cycle
 
     set deck [file join $work model_blocks.sp]
-    set channel [open $deck w]
-    puts $channel [block_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root $reltol]
-    close $channel
+    write_text $deck [block_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $root $reltol]
     set cycles [schedule]
     set names {held_long}
     for {set cycle 16} {$cycle < 16 + [llength $cycles]} {incr cycle} {
         lappend names held_$cycle
     }
     set held [run_deck $deck [file join $work model_blocks.log] $names {}]
-
-    # DAC end codes: 62 units apart with half and quarter off, 31 LSB
-    set lsb [expr {([dict get $held held_17] - [dict get $held held_16]) / 31.0}]
-    if {$lsb <= 0} {
-        fail [format "code 31 does not raise the output above code 0 (LSB %.4g mV)" [expr {$lsb * 1e3}]]
-    }
 
     # Hold-loop staircase
     set levels {}
@@ -241,6 +256,9 @@ proc ::model::block_parameters {root work reltol} {
         lassign $entry kind level slope
         set value [dict get $held held_$cycle]
         switch -- $kind {
+            code0 - code31 - half_off - quarter_off - centre {
+                set dac($kind) $value
+            }
             static {
                 if {$cycle < 16 + [llength $cycles] - 2} {
                     lappend levels $level
@@ -261,6 +279,21 @@ proc ::model::block_parameters {root work reltol} {
     lassign $hold h0 h1 h2 h3
     set hold_residual [residual $levels $outputs {0 1 2 3} $hold]
 
+    # DAC end codes, 62 units apart with half and quarter off, then each series cell
+    # against the centre code in its own cycle. The cubic's h0 is no reference for
+    # this, since a staircase far from a cubic moves it by more than a quarter cell.
+    set lsb [expr {($dac(code31) - $dac(code0)) / 31.0}]
+    if {$lsb <= 0} {
+        fail [format "code 31 does not raise the output above code 0 (LSB %.4g mV)" [expr {$lsb * 1e3}]]
+    }
+    set half_lsb [expr {($dac(centre) - $dac(half_off)) / $lsb}]
+    set quarter_lsb [expr {($dac(centre) - $dac(quarter_off)) / $lsb}]
+    foreach {name value} [list half $half_lsb quarter $quarter_lsb] {
+        if {$value <= 0 || $value >= 1} {
+            fail [format "the %s cell steps the output by %.4g LSB" $name $value]
+        }
+    }
+
     # Track path: a rising and a falling ramp through the same level differ by twice
     # the lag, h1 S tau.
     set ramp_levels {}
@@ -271,8 +304,10 @@ proc ::model::block_parameters {root work reltol} {
         lappend ramp_levels $level
         lappend taus $tau
     }
-    lassign [fit $ramp_levels $taus {0 2}] tau0 tau2
-    set tau_residual [residual $ramp_levels $taus {0 2} [list $tau0 $tau2]]
+    # A plain switch near its threshold makes the lag rise steeply towards the ends of
+    # the range, which a square term alone overstates in mid-range.
+    lassign [fit $ramp_levels $taus {0 2 4}] tau0 tau2 tau4
+    set tau_residual [residual $ramp_levels $taus {0 2 4} [list $tau0 $tau2 $tau4]]
 
     # Settling residue after a full-scale step
     set final [dict get $held held_long]
@@ -282,22 +317,24 @@ proc ::model::block_parameters {root work reltol} {
     set noise [noise_85 $root $work]
     set cs [dict get $noise cs]
 
-    # The mean lag of the two sides is Cs (r0 + r2 (v/2)^2)
+    # The mean lag of the two sides is Cs (r0 + r2 (v/2)^2 + r4 (v/2)^4)
     return [dict create \
         cs_f          [list $cs F "sampling capacitor of one side, read from the probe core of the noise run"] \
         r0_ohm        [list [expr {$tau0 / $cs}] ohm "track resistance at mid-scale, ramp lag over Cs (source, switch, S2 and the S2 turn-off after 526 ns)"] \
         r2_ohm_per_v2 [list [expr {4.0 * $tau2 / $cs}] ohm/V^2 "its curvature over one side's swing"] \
+        r4_ohm_per_v4 [list [expr {16.0 * $tau4 / $cs}] ohm/V^4 "its fourth-order term over one side's swing"] \
         h0_v          [list $h0 V "held output at zero input, centre code"] \
         h1            [list $h1 V/V "hold-loop gain"] \
         h2_per_v      [list $h2 1/V "second-order term"] \
         h3_per_v2     [list $h3 1/V^2 "third-order term"] \
-        t_hold_s      [list $hold_time s "hold phase"] \
-        tau_hold_s    [list $tau_hold s [format "from %.4g uV left 450 ns after a %.2f V step" [expr {$error * 1e6}] [expr {2 * $settle_level}]]] \
         lsb_v         [list $lsb V "output step of one code, span from code 0 to code 31 over 31"] \
+        half_lsb      [list $half_lsb LSB "output step of the half cell at the centre code"] \
+        quarter_lsb   [list $quarter_lsb LSB "output step of the quarter cell at the centre code"] \
         unit_sigma    [list 0 "" "no mismatch, this corner's own DAC"] \
         noise_v       [list [expr {[dict get $noise noise_uv] * 1e-6}] V "input-referred noise at 85 C from .noise, differential rms"] \
         mismatch_seed [list 1 "" "unused without mismatch"] \
         noise_seed    [list 1 "" "fixed"] \
+        tau_hold_s    [list $tau_hold s [format "from %.4g uV left 450 ns after a %.2f V step, already in h0 to h3" [expr {$error * 1e6}] [expr {2 * $settle_level}]]] \
         staircase_fit_uv [list [expr {$hold_residual * 1e6}] uV "largest staircase level off the cubic"] \
         ramp_fit_ps   [list [expr {$tau_residual * 1e12}] ps "largest ramp lag off the fit"]]
 }
@@ -318,7 +355,7 @@ proc ::model::record {root work parameters length tone_bin first_sample_s name} 
         fail "iverilog: $message"
     }
     set arguments {}
-    foreach parameter {cs_f r0_ohm r2_ohm_per_v2 h0_v h1 h2_per_v h3_per_v2 t_hold_s tau_hold_s lsb_v unit_sigma noise_v mismatch_seed noise_seed} {
+    foreach parameter {cs_f r0_ohm r2_ohm_per_v2 r4_ohm_per_v4 h0_v h1 h2_per_v h3_per_v2 lsb_v half_lsb quarter_lsb unit_sigma noise_v mismatch_seed noise_seed} {
         if {![dict exists $parameters $parameter]} {
             fail "model parameter $parameter is missing"
         }

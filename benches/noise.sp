@@ -48,6 +48,8 @@ let state = 0
 let x = 0
 let ron_s3 = 0
 let gm1 = 0
+let gm_folding = 0
+let gm_sink = 0
 let beta = 0
 let cs = 0
 let cs_drawn = 0
@@ -63,6 +65,22 @@ while state < 2
     let const.x = 2 * ron * gm1
     let const.ron_s3 = ron
     let const.gm1 = gm1
+    * The lecture's nf = 1 + (gm_folding + gm_sink) / gm1 of one side: the eight
+    * folding and six sink-leg pfets on foldp, and the six sink nfets below them
+    let gm_folding = 0
+    let gm_folding = gm_folding + @m.xamp.xmfp.msky130_fd_pr__pfet_01v8[gm] + @m.xamp.xmfp1.msky130_fd_pr__pfet_01v8[gm]
+    let gm_folding = gm_folding + @m.xamp.xmfp2.msky130_fd_pr__pfet_01v8[gm] + @m.xamp.xmfp3.msky130_fd_pr__pfet_01v8[gm]
+    let gm_folding = gm_folding + @m.xamp.xmfp4.msky130_fd_pr__pfet_01v8[gm] + @m.xamp.xmfp5.msky130_fd_pr__pfet_01v8[gm]
+    let gm_folding = gm_folding + @m.xamp.xmfp6.msky130_fd_pr__pfet_01v8[gm] + @m.xamp.xmfp7.msky130_fd_pr__pfet_01v8[gm]
+    let gm_folding = gm_folding + @m.xamp.xmfsp.msky130_fd_pr__pfet_01v8[gm] + @m.xamp.xmfsp1.msky130_fd_pr__pfet_01v8[gm]
+    let gm_folding = gm_folding + @m.xamp.xmfsp2.msky130_fd_pr__pfet_01v8[gm] + @m.xamp.xmfsp3.msky130_fd_pr__pfet_01v8[gm]
+    let gm_folding = gm_folding + @m.xamp.xmfsp4.msky130_fd_pr__pfet_01v8[gm] + @m.xamp.xmfsp5.msky130_fd_pr__pfet_01v8[gm]
+    let const.gm_folding = gm_folding
+    let gm_sink = 0
+    let gm_sink = gm_sink + @m.xamp.xmsp.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xamp.xmsp1.msky130_fd_pr__nfet_01v8_lvt[gm]
+    let gm_sink = gm_sink + @m.xamp.xmsp2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xamp.xmsp3.msky130_fd_pr__nfet_01v8_lvt[gm]
+    let gm_sink = gm_sink + @m.xamp.xmsp4.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xamp.xmsp5.msky130_fd_pr__nfet_01v8_lvt[gm]
+    let const.gm_sink = gm_sink
 
     * The summing nodes see only capacitors at 1 MHz, so their ratio to the
     * bottom plate is the feedback factor.
@@ -86,7 +104,7 @@ while state < 2
 end
 
 * Facts for the post script
-print beta cs cs_drawn ron_s3 gm1 x op_failures > noise_facts.txt
+print beta cs cs_drawn ron_s3 gm1 gm_folding gm_sink x op_failures > noise_facts.txt
 rusage cputime
 .endc
 .end

@@ -155,14 +155,14 @@ proc ::noise_budget::budget {hold track beta cs temp_c} {
 }
 
 # Budget of one run of the noise deck in folder, with the checks that every reader
-# of it needs. Returns the budget with the run's x, beta, cs and cs_drawn added.
+# of it needs. Returns the budget with the run's x, beta, cs, cs_drawn, gm1 and nf added.
 proc ::noise_budget::from_run {folder temp_c} {
     # ngspice names each fact with the plot that holds it (const.beta)
     set facts [dict create]
     dict for {name value} [read_values [file join $folder noise_facts.txt]] {
         dict set facts [lindex [split $name .] end] $value
     }
-    foreach name {beta cs cs_drawn ron_s3 gm1 x op_failures} {
+    foreach name {beta cs cs_drawn ron_s3 gm1 gm_folding gm_sink x op_failures} {
         if {![dict exists $facts $name]} {
             error "noise_facts.txt has no $name"
         }
@@ -184,5 +184,9 @@ proc ::noise_budget::from_run {folder temp_c} {
     foreach name {x beta cs cs_drawn} {
         dict set result $name [dict get $facts $name]
     }
+
+    # The OTA's noise factor as ECE1371 Lecture 10 defines it, cascodes left out
+    dict set result gm1_ms [expr {[dict get $facts gm1] * 1e3}]
+    dict set result nf [expr {1 + ([dict get $facts gm_folding] + [dict get $facts gm_sink]) / [dict get $facts gm1]}]
     return $result
 }

@@ -1,7 +1,7 @@
 # Coherent single-tone spectrum of a held-sample record
 
 namespace eval ::spectrum {
-    namespace export analyse bins read_record
+    namespace export analyse bin_dbc bins read_record
 }
 
 # In-place iterative radix-2 FFT of parallel lists of real and imaginary parts
@@ -109,8 +109,8 @@ proc ::spectrum::bins {record length} {
 }
 
 # Returns a dict with fund_bin, fund_db (power of the tone in dB of the record's
-# units), spur_bin, sfdr_db and sndr_db. The record must hold exactly length
-# samples, length a power of two, with the tone on tone_bin.
+# units), spur_bin, spur_dbc, sfdr_db and sndr_db. The record must hold exactly
+# length samples, length a power of two, with the tone on tone_bin.
 proc ::spectrum::analyse {record length tone_bin} {
     if {![string is integer -strict $length] || $length < 8 || ($length & ($length - 1)) != 0} {
         error "coherent length must be a power of two of at least 8, got $length"
@@ -162,6 +162,18 @@ proc ::spectrum::analyse {record length tone_bin} {
         fund_bin $tone_bin \
         fund_db [expr {10.0 * log10($tone)}] \
         spur_bin $spur_bin \
+        spur_dbc [expr {10.0 * log10($spur / $tone)}] \
         sfdr_db [expr {10.0 * log10($tone / $spur)}] \
         sndr_db [expr {10.0 * log10($tone / $rest)}]]
+}
+
+# Level of one bin against the tone, in dBc, from a record that analyse accepts
+proc ::spectrum::bin_dbc {record length tone_bin bin} {
+    analyse $record $length $tone_bin
+    if {![string is integer -strict $bin] || $bin < 1 || $bin > $length / 2 || $bin == $tone_bin} {
+        error "bin $bin is not a spur bin from 1 to [expr {$length / 2}]"
+    }
+    set power [bins $record $length]
+    set tone [dict get $power $tone_bin]
+    return [expr {10.0 * log10(max([dict get $power $bin], $tone * 1e-30) / $tone)}]
 }

@@ -50,8 +50,8 @@ proc case_value {run name} {
 
 set case_file [file join $root tests cases trim_logic_model.txt]
 set cases [read_cases $case_file]
-set model_names {cs_f r0_ohm r2_ohm_per_v2 h0_v h1 h2_per_v h3_per_v2
-    t_hold_s tau_hold_s lsb_v unit_sigma noise_v mismatch_seed noise_seed}
+set model_names {cs_f r0_ohm r2_ohm_per_v2 r4_ohm_per_v4 h0_v h1 h2_per_v h3_per_v2
+    lsb_v half_lsb quarter_lsb unit_sigma noise_v mismatch_seed noise_seed}
 
 # Plusargs of the typical corner with some figures replaced
 proc plusargs {changes} {

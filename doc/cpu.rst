@@ -138,14 +138,24 @@ copy of the run's deck with nothing else on the machine). So does ``sfdr``, whic
      - 1
      - 2 min
    * - own checks
-     - ``dac_span`` at four corners, the droop bench, the stress reads
+     - ``dac_span`` at four corners, the droop bench, ``switch_ron``, the stress reads,
+       the ``model_samples`` read of the ``model_agree`` records
      - about 5 min, not taken again
      - 1
      - 5 min
+   * - own check ``startup_late_bias``
+     - 16.1 us transient from zero with the bias 5 us late, at ss_cold and ss_hot
+     - 32 s (at ss_cold)
+     - 2
+     - 1 min
 
-The sum is about 138 CPU-min: 72 in ``signoff/pilot_track.toml``, 60 in
-``signoff/mux_sample_hold.toml``, 1 in ``signoff/sampler_core.toml`` and 5 in the own
+The sum is about 139 CPU-min: 72 in ``signoff/pilot_track.toml``, 60 in
+``signoff/mux_sample_hold.toml``, 1 in ``signoff/sampler_core.toml`` and 6 in the own
 checks.
+
+Runs outside CI are not in the sum. ``make sweep-x`` took 12.0 CPU-min,
+``make sweep-frequency-model`` 3.1 and ``make sweep-load`` 20.5 (1232 s), each the user
+time that ``/usr/bin/time`` gave around its ``signoff sim`` calls.
 
 ``make test`` runs the three configurations one after the other, with the own checks
 that need no signoff run beside them. In the clean-clone run of ``.ci/run`` on commit

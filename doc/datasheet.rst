@@ -338,25 +338,25 @@ The hold-loop noise and the settling time constant depend on x = 2 Ron gm1, with
 the S3 switch in series with Cs in hold. Every x here is read by the ``noise`` bench
 at mid-scale in the hold operating point at 85 C (Ron = 160 ohm and gm1 = 0.404 mS in
 the product), not at the peak of Ron over the output range. ``make sweep-x`` sweeps S3
-from 36 to 0.9 um (``doc/sweeps.rst``). The noise at 85 C rises from 100.7 uV at
-x = 0.05 to 112.1 uV at x = 2.3, while the hold time constant stays at 14.2 to
-15.0 ns, because the OTA is compensated by its output load and S3 only adds a pole
+from 36 to 0.9 um (``doc/sweeps.rst``). The noise at 85 C rises from 101.4 uV at
+x = 0.05 to 112.7 uV at x = 2.3, while the hold time constant stays at 14.3 to
+15.1 ns, because the OTA is compensated by its output load and S3 only adds a pole
 near 150 MHz.
 
 ECE1371 Lecture 10, Noise in SC Circuits (slides 21 to 26, and slide 29 for the
 differential form) solves a loop that the sampling capacitor alone band-limits
 through the switches and 1/gm1. With Cs = 3 pF, gm1 = 0.404 mS and nf = 2.60 from the
-OTA's hold operating point, its noise falls from 94.6 to 87.8 uV over the same sweep
+OTA's hold operating point (``noise`` bench at tt and 85 C), its noise falls from 94.6 to 87.8 uV over the same sweep
 and its time constant rises from 7.6 to 16.0 ns (dashed in the plot, from
 ``doc/plots/x_lecture.tcl``). The two agree on the sampled part, 57.4 uV, and part in
 hold. Here the output load sets the band whatever Ron is, so a larger Ron neither
 cuts the OTA's noise nor slows the loop, and the noise of S3 grows with it. The
 comparison therefore puts x at the low end, against the lecture's trend. We chose
-x = 0.13 (S3 nfet 14 um, pfet 28 um), where the noise is 102.4 uV at tt and the phase
+x = 0.13 (S3 nfet 14 um, pfet 28 um), where the noise is 103.1 uV at tt and the phase
 margin 78.3 deg. A wider S3 would save at most 1.7 uV (x = 0.05, 2.6 times the
-width), and a narrower one costs 9.7 uV and 3.8 deg by x = 2.3, with the time
-constant within 0.5 ns either way. The S3 gate drive, the only power that x moves,
-changes by less than 1.3 uW of the 0.201 mW.
+width), and a narrower one costs 9.6 uV and 3.7 deg by x = 2.3, with the time
+constant within 0.6 ns either way. The S3 gate drive, the only power that x moves,
+changes by less than 1.3 uW of the 0.218 mW.
 From ``.noise`` at tt and 85 C in the ``noise`` run of CI (an
 estimate, extracted core), the switches give 14.0% of the noise power, the OTA 64.3%,
 and the 500 ohm sources 19.1%. The sampled part is 57.4 uV (2kT/(beta Cs) with

@@ -214,11 +214,11 @@ column names the test or run that covers each finding.
    * - R22
      - The plan gives the hold time constant as (2 Ron + 1/gm1) C over x. The
        loop is compensated by its output load, so S3 only adds a pole near
-       150 MHz and the time constant stays at 14.2 to 15.0 ns for x from 0.05 to
+       150 MHz and the time constant stays at 14.3 to 15.1 ns for x from 0.05 to
        2.3.
      - low
      - None in the circuit. The datasheet reports the measured curve, and x was
-       chosen on noise (102.4 uV at x = 0.13 against 100.7 uV at 0.05).
+       chosen on noise (103.1 uV at x = 0.13 against 101.4 uV at 0.05).
      - ``make sweep-x`` (``doc/sweeps.rst``).
    * - R23
      - The ``sfdr`` record start allowed the held common mode 0.5 mV over 8
@@ -328,8 +328,11 @@ column names the test or run that covers each finding.
      - An own check that bounds the sample-by-sample difference of the two
        records, the largest spurs printed side by side, a run of ``model_agree``
        with the main-gate fault, the half and quarter cells measured in the block
-       runs, and the settling applied once. Not built yet.
-     - Listed in ``signoff/pending`` (``model_agree_samples``).
+       runs, and the settling applied once. The fault run found the track resistance
+       short of a fourth-order term, which was added (Real-number model, Planted
+       fault).
+     - Own check ``model_samples`` (at most 171 uV at tt), the spurs printed by
+       ``model_agree``, its run on a patched copy outside CI (doc/model.rst).
    * - R33
      - ``cmp`` read as 0 when unknown holds only in RTL. On the synthesised netlist
        the ``===`` compare is a plain wire, and the X and Z cases of the logic bench

@@ -344,3 +344,21 @@ which carries its point after the value (``s3_ohm = 7.248e+02 at= 8.8e-01``), an
 shared reader takes only lines in the form that ``print`` writes. The check reads its
 log with its own pattern again, and the same log then passes (S2 425.5, S3 724.8 and
 S4 5318 ohm at ss_cold).
+
+Model track resistance without a fourth-order term
+--------------------------------------------------
+With the main-gate fault of the planted case applied to a copy, ``model_agree`` at tt
+read 42.63 dB for the model against 46.71 dB for the transistors. The ramp lags of
+the block run rise from 3.42 ns at mid-scale to 13.07 ns at ±0.7 V, because the plain
+nfet nears its threshold at the top of one side's range, and a constant with a square
+term overstated the lag in mid-range. A fourth-power term ``r4_ohm_per_v4``, fitted
+from the same ramps, brought the model to 46.49 dB (Real-number model, Planted
+fault).
+
+Sweep table and shortened summary lines
+---------------------------------------
+Once the noise post script printed gm1 and nf as well, ``make sweep-x`` wrote ``nan``
+for every noise figure. ``signoff sim`` shortens a long summary line to its first
+figures and "and 3 more", and the table reader took the line as a failed run. It now
+drops that tail, so that a figure left out of the line reads "not printed". The noise
+figures that the table needs all come before it.

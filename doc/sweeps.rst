@@ -45,98 +45,98 @@ of the differential loop gain in hold. The 14 um row is the product.
      - Phase margin (deg)
    * - 36 / 72
      - 0.050
-     - 100.7
+     - 101.4
      - 82.8
-     - 14.1
-     - 63.6
-     - 10.60
-     - 15.0
+     - 14.4
+     - 62.7
+     - 10.57
+     - 15.1
      - 78.8
    * - 24 / 48
-     - 0.076
-     - 101.6
+     - 0.075
+     - 102.3
      - 83.8
-     - 14.0
-     - 64.0
-     - 10.80
-     - 14.7
+     - 14.3
+     - 63.2
+     - 10.78
+     - 14.8
      - 78.5
    * - 14 / 28
-     - 0.130
-     - 102.4
+     - 0.129
+     - 103.1
      - 84.8
-     - 14.0
-     - 64.3
-     - 10.97
+     - 14.3
+     - 63.4
+     - 10.95
      - 14.5
      - 78.3
    * - 9 / 18
      - 0.202
-     - 103.0
+     - 103.7
      - 85.6
-     - 14.2
-     - 64.3
-     - 11.05
+     - 14.5
+     - 63.4
+     - 11.03
      - 14.4
      - 78.1
    * - 6 / 12
-     - 0.302
-     - 103.6
+     - 0.301
+     - 104.3
      - 86.3
-     - 14.6
-     - 64.1
-     - 11.10
-     - 14.3
+     - 14.9
+     - 63.2
+     - 11.08
+     - 14.4
      - 77.9
    * - 4 / 8
-     - 0.455
-     - 104.4
+     - 0.454
+     - 105.1
      - 87.2
-     - 15.3
-     - 63.7
-     - 11.14
+     - 15.6
+     - 62.9
+     - 11.11
      - 14.3
      - 77.6
    * - 2.6 / 5.2
-     - 0.727
-     - 105.6
+     - 0.725
+     - 106.2
      - 88.6
-     - 16.5
-     - 62.9
-     - 11.16
+     - 16.8
+     - 62.1
+     - 11.13
      - 14.3
      - 77.1
    * - 1.7 / 3.4
-     - 1.148
-     - 107.3
+     - 1.146
+     - 108.0
      - 90.7
-     - 18.4
-     - 61.7
-     - 11.17
-     - 14.2
+     - 18.6
+     - 60.9
+     - 11.15
+     - 14.3
      - 76.4
    * - 1.2 / 2.4
-     - 1.691
-     - 109.5
-     - 93.3
-     - 20.6
-     - 60.2
-     - 11.17
-     - 14.2
+     - 1.686
+     - 110.1
+     - 93.2
+     - 20.8
+     - 59.5
+     - 11.15
+     - 14.3
      - 75.6
    * - 0.9 / 1.8
-     - 2.326
-     - 112.1
+     - 2.319
+     - 112.7
      - 96.3
-     - 23.2
-     - 58.4
-     - 11.16
+     - 23.3
+     - 57.8
+     - 11.14
      - 14.3
-     - 74.5
+     - 74.6
 
-The noise rises by 11.4 uV from x = 0.05 to 2.3, nearly all of it in the hold part, and
+The noise rises by 11.3 uV from x = 0.05 to 2.3, nearly all of it in the hold part, and
 the switches' share grows from 14% to 23%. The crossover moves by only 5% over the
-sweep. The phase margin falls by 4.3 degrees at x = 2.3, which puts the pole that S3
+sweep. The phase margin falls by 4.2 degrees at x = 2.3, which puts the pole that S3
 adds near 150 MHz.
 
 Note that x and the noise are read at 85 C and the time constant at 27 C, as in the
@@ -158,13 +158,12 @@ this circuit's values:
 
 - C1 = Cs = 3 pF per side. The ``noise`` bench reads 3.13 pF with the wiring and
   beta = 0.959, so beta·Cs is 3.00 pF.
-- gm1 = 0.4045 mS, XMINP at the hold operating point of the ``noise`` bench at tt
-  and 85 C (``noise_facts.txt``).
-- nf = 1 + (gm of the folding sources + gm of the sink)/gm1 = 1 + (0.482 + 0.166)/0.4045
-  = 2.60, from the same operating point with the gm of every finger printed, which
-  ``noise_facts.txt`` does not record. Like the lecture's table, this leaves out the
-  cascodes. The table gives 2.5 for a folded cascode whose input pair runs at half
-  the Veff of its loads.
+- gm1 = 0.4039 mS, XMINP at the hold operating point of the ``noise`` bench at tt
+  and 85 C.
+- nf = 1 + (gm of the folding sources + gm of the sink)/gm1 = 1 + (0.481 + 0.165)/0.4039
+  = 2.60 at the same operating point, summed over the fingers of one side. Like the
+  lecture's table, this leaves out the cascodes. The table gives 2.5 for a folded
+  cascode whose input pair runs at half the Veff of its loads.
 - The lecture's 2Ron is the whole switch resistance in series with C1, two switches
   there. In hold only S3 is in series with Cs, so the lecture's x for this circuit is
   Ron·gm1, half of the x above, and its time constant is (Ron + 1/gm1)·Cs.
@@ -181,36 +180,36 @@ this circuit's values:
      - Time constant, measured (ns)
    * - 0.050
      - 94.6
-     - 100.7
+     - 101.4
      - 75.2
      - 82.8
      - 7.6
-     - 15.0
-   * - 0.130
+     - 15.1
+   * - 0.129
      - 94.1
-     - 102.4
+     - 103.1
      - 74.6
      - 84.8
      - 7.9
      - 14.5
-   * - 0.302
+   * - 0.301
      - 93.2
-     - 103.6
+     - 104.3
      - 73.5
      - 86.3
      - 8.5
-     - 14.3
-   * - 0.727
+     - 14.4
+   * - 0.725
      - 91.5
-     - 105.6
+     - 106.2
      - 71.2
      - 88.6
      - 10.1
      - 14.3
-   * - 2.326
+   * - 2.319
      - 87.8
-     - 112.1
-     - 66.4
+     - 112.7
+     - 66.5
      - 96.3
      - 16.0
      - 14.3
@@ -218,8 +217,8 @@ this circuit's values:
 The two agree on the sampled part. 2kT/C1 with 3 pF gives 57.4 uV, and so does the
 bench's 2kT/(beta·Cs), which it takes over the 53.9 uV that the track ``.noise`` reads
 at tt (``doc/failures.rst``). They part in hold from the first point on. The
-lecture's hold part falls from 75.2 to 66.4 uV over the sweep, and the measured one
-rises from 82.8 to 96.3 uV, so the totals are 6 uV apart at x = 0.05 and 24 uV apart
+lecture's hold part falls from 75.2 to 66.5 uV over the sweep, and the measured one
+rises from 82.8 to 96.3 uV, so the totals are 7 uV apart at x = 0.05 and 25 uV apart
 at 2.3. The time constants cross near x = 2. Below that the loop is up to twice as
 slow as the lecture's, and above it the lecture's keeps growing as 1 + x/2. Its
 figures use gm1 at 85 C. At 27 C, where the loop's were read, gm1 is 0.456 mS and
@@ -244,15 +243,15 @@ x moves only the noise, the phase margin and the drive of the S3 gates. We keep
 x = 0.13 (S3 nfet 14 um, pfet 28 um):
 
 - A lower x saves little. At x = 0.05 S3 is 2.6 times wider, the noise 1.7 uV lower
-  and the time constant 0.5 ns longer.
-- A higher x costs noise. The noise rises by 1.2 uV at x = 0.3 and by 9.7 uV at 2.3,
-  where the phase margin is 3.8 degrees lower. The time constant stays within
-  0.3 ns.
+  and the time constant 0.6 ns longer.
+- A higher x costs noise. The noise rises by 1.2 uV at x = 0.3 and by 9.6 uV at 2.3,
+  where the phase margin is 3.7 degrees lower. The time constant stays within
+  0.2 ns.
 - x moves the power only through the S3 gates, about 0.25 pF in the product, which
   the hld buffers charge and discharge once a cycle (an estimated 0.8 uW at 1.8 V
-  and 1 MS/s). That is 2.1 uW at x = 0.05 and 0.05 uW at 2.3, against 0.201 mW in
-  all.
-- At x = 0.13 the noise keeps 28 uV of margin to the noise row and 7.6 uV to its
+  and 1 MS/s). That is 2.1 uW at x = 0.05 and 0.05 uW at 2.3, against 0.218 mW in
+  all (``power`` row at tt).
+- At x = 0.13 the noise keeps 27 uV of margin to the noise row and 6.9 uV to its
   stretch.
 
 SFDR over supply, with the transmission-gate baseline

@@ -15,13 +15,14 @@ module sample_hold (
   real cs_f;                 // sampling capacitor per side
   real r0_ohm;               // track-path resistance at mid-scale
   real r2_ohm_per_v2;        // its curvature over one side's swing
+  real r4_ohm_per_v4;        // its fourth-order term
   real h0_v;                 // held output at zero input, centre trim code
   real h1;                   // hold-loop gain
   real h2_per_v;             // hold-loop second-order term
   real h3_per_v2;            // hold-loop third-order term
-  real t_hold_s;             // hold phase
-  real tau_hold_s;           // hold time constant seen at the end of the hold
   real lsb_v;                // output step of one DAC unit
+  real half_lsb;             // output step of the half cell, in LSB
+  real quarter_lsb;          // output step of a quarter cell, in LSB
   real unit_sigma;           // relative mismatch of one DAC unit
   real noise_v;              // input-referred noise, rms, differential
   integer mismatch_seed;
@@ -46,8 +47,11 @@ module sample_hold (
   // TRIM DAC UNITS
   // Fifteen thermometer segments of two units, the LSB unit, the half cell (two
   // units in series), the steered quarter and the fixed quarter (four in series).
+  // The series cells are scaled to their measured steps, and the fixed quarter is
+  // taken equal to the steered one, which has the same stack.
   real segment_weight [1:15];
   real lsb_weight, half_weight, quarter_weight, fixed_weight;
+  real centre_difference;    // steered units at the centre code without mismatch
 
   integer mismatch_state;
 
@@ -55,24 +59,25 @@ module sample_hold (
     return 1.0 + unit_sigma * $dist_normal(mismatch_state, 0, 1_000_000) / 1.0e6;
   endfunction
 
-  // A stack of units in series carries about 1/count of one unit
-  function automatic real series(input int count);
+  // A stack of units in series follows the mean of its units
+  function automatic real stack(input int count);
     real sum = 0.0;
     for (int i = 0; i < count; i++) sum += unit();
-    return sum / count / count;
+    return sum / count;
   endfunction
 
   initial begin
     cs_f           = required("cs_f");
     r0_ohm         = required("r0_ohm");
     r2_ohm_per_v2  = required("r2_ohm_per_v2");
+    r4_ohm_per_v4  = required("r4_ohm_per_v4");
     h0_v           = required("h0_v");
     h1             = required("h1");
     h2_per_v       = required("h2_per_v");
     h3_per_v2      = required("h3_per_v2");
-    t_hold_s       = required("t_hold_s");
-    tau_hold_s     = required("tau_hold_s");
     lsb_v          = required("lsb_v");
+    half_lsb       = required("half_lsb");
+    quarter_lsb    = required("quarter_lsb");
     unit_sigma     = required("unit_sigma");
     noise_v        = required("noise_v");
     mismatch_seed  = required_integer("mismatch_seed");
@@ -81,13 +86,14 @@ module sample_hold (
     mismatch_state = mismatch_seed;
     for (int s = 1; s <= 15; s++) segment_weight[s] = unit() + unit();
     lsb_weight     = unit();
-    half_weight    = series(2);
-    quarter_weight = series(4);
-    fixed_weight   = series(4);
+    half_weight    = half_lsb * stack(2);
+    quarter_weight = quarter_lsb * stack(4);
+    fixed_weight   = quarter_lsb * stack(4);
+    centre_difference = 2.0 * quarter_lsb + half_lsb - 1.0;
     held = 0.0;
   end
 
-  // Current steered to foldn less that to foldp, in units; zero at code 15 with half and quarter on
+  // Current steered to foldn less that to foldp, in units
   function automatic real steered(input logic [4:0] code, input logic half_on, input logic quarter_on);
     real difference = fixed_weight;
     for (int s = 1; s <= 15; s++) difference += (s <= code[4:1]) ? segment_weight[s] : -segment_weight[s];
@@ -102,7 +108,7 @@ module sample_hold (
   // common mode, so the differential sample lags by the mean of the two. A term
   // odd in u cancels in that mean and is left out.
   function automatic real track_resistance(input real u);
-    return r0_ohm + r2_ohm_per_v2 * u * u;
+    return r0_ohm + r2_ohm_per_v2 * u * u + r4_ohm_per_v4 * u * u * u * u;
   endfunction
 
   function automatic real sampled(input real v, input real dv_dt);
@@ -117,14 +123,14 @@ module sample_hold (
   endfunction
 
   // CONVERSION
-  // The output starts each hold from zero (it is shorted in track), so whatever
-  // the loop has not settled by the end of the hold is lost from the full value.
+  // The hold-loop terms are read at the end of the hold, so they already hold what
+  // the loop has not settled by then. h0 is read at the centre code, from which the
+  // DAC term counts.
   always @(posedge sample) begin
-    real target, offset, noise;
-    target = hold_transfer(sampled(vin, slope));
-    offset = h0_v + lsb_v / 2.0 * steered(trim, half, quarter);
+    real offset, noise;
+    offset = h0_v + lsb_v / 2.0 * (steered(trim, half, quarter) - centre_difference);
     noise  = noise_v * $dist_normal(noise_seed, 0, 1_000_000) / 1.0e6;
-    held   = target * (1.0 - $exp(-t_hold_s / tau_hold_s)) + offset + h1 * noise;
+    held   = hold_transfer(sampled(vin, slope)) + offset + h1 * noise;
   end
 
 endmodule

@@ -24,6 +24,8 @@ proc read_runs {path} {
             lappend key "$name=[format %g $value]"
         }
 
+        # signoff shortens a long line, and the figures left out read "not printed"
+        regsub { and \d+ more$} $rest "" rest
         set figures [dict create]
         foreach part [split [string map {", " \x1f} $rest] \x1f] {
             if {![regexp {^(\w+)=(\S+)$} $part -> name value]} {
@@ -168,9 +170,11 @@ proc x {table folder widths} {
             [rounded [figure $runs $noise ota_share_pct $where] 1] \
             [rounded [expr {$crossover eq "nan" ? "nan" : $crossover / 1e6}] 2] \
             [rounded $tau 1] \
-            [rounded [figure $runs $stability pm_diff_deg $where] 1]]
+            [rounded [figure $runs $stability pm_diff_deg $where] 1] \
+            [rounded [figure $runs $noise gm1_ms $where] 4] \
+            [rounded [figure $runs $noise nf $where] 2]]
     }
-    write_table $table {s3_nfet_um s3_pfet_um x noise_uv hold_uv switch_share_pct ota_share_pct crossover_mhz tau_ns pm_hold_deg} $rows
+    write_table $table {s3_nfet_um s3_pfet_um x noise_uv hold_uv switch_share_pct ota_share_pct crossover_mhz tau_ns pm_hold_deg gm1_ms nf} $rows
 }
 
 set failures [dict create]

@@ -99,6 +99,70 @@ if {$mode eq "--from"} {
     }
 }
 
+# MODEL AGAINST TRANSISTORS SAMPLE BY SAMPLE
+# The 3 dB SFDR agreement of model_agree judges spurs near -106 dBc, about 1 uV of
+# harmonic amplitude, and is blind to gain, offset and lag, which fall on the tone
+# and DC. Half a 12-bit LSB of the 1.4 Vpp range (171 uV) bounds them, so a code read
+# from the model moves by one at most. With today's 63 uV at tt, mostly the track
+# filter's droop at 484 kHz that the first-order lag leaves out, it still catches a
+# further gain error of 150 ppm, an offset of 110 uV or a lag of 75 ps.
+set sample_bound_uv 171.0
+
+proc model_samples_check {folder} {
+    set run [file join $folder model_agree tt]
+    foreach file {held.dat model_record.dat command.log} {
+        if {![file exists [file join $run $file]]} {
+            report model_samples 0 "no $file of a model_agree run at tt in $folder" 0
+            return
+        }
+    }
+    source benches/spectrum.tcl
+    if {[catch {spectrum::read_record [file join $run held.dat]} transistors] ||
+            [catch {spectrum::read_record [file join $run model_record.dat]} model]} {
+        report model_samples 0 "unreadable record in $run" 0
+        return
+    }
+    if {[llength $transistors] != 64 || [llength $model] != 64} {
+        report model_samples 0 "records of [llength $transistors] and [llength $model] samples in $run, not 64" 0
+        return
+    }
+    set largest 0.0
+    foreach value $transistors other $model {
+        if {![string is double -strict $value] || ![string is double -strict $other] ||
+                [catch {expr {max($largest, abs($value - $other))}} largest]} {
+            report model_samples 0 "a sample in $run is no number ($value, $other)" 0
+            return
+        }
+    }
+    set largest [expr {$largest * 1e6}]
+
+    # The bench's own figure must agree, or the records are not the ones it judged
+    set printed [figures [file join $run command.log]]
+    if {![dict exists $printed sample_difference_uv] ||
+            ![string is double -strict [dict get $printed sample_difference_uv]]} {
+        report model_samples 0 "no sample_difference_uv in $run/command.log" 0
+        return
+    }
+    if {abs([dict get $printed sample_difference_uv] - $largest) > 0.01} {
+        report model_samples 0 [format "the records give %.2f uV, the bench printed %s uV" \
+            $largest [dict get $printed sample_difference_uv]] 0
+        return
+    }
+    report model_samples [expr {$largest <= $::sample_bound_uv}] \
+        [format "largest sample difference %.2f uV at tt (at most %.0f uV)" $largest $::sample_bound_uv]
+}
+
+if {$mode eq "--from"} {
+    model_samples_check [lindex $argv 1]
+} elseif {$mode ne "--beside"} {
+    set out build/own/model_agree
+    if {[catch {exec signoff sim signoff/pilot_track.toml model_agree --corner tt --out $out 2>@1} output]} {
+        report model_samples 0 "the model_agree bench did not run at tt: [lindex [split $output \n] end]" 0
+    } else {
+        model_samples_check [file join $out spec]
+    }
+}
+
 # TRIM DAC SPAN ON EVERY CORNER
 # A static code each (0, then 31) at the four corners without mismatch. The
 # signoff run does not run this deck, so it runs here with or without --from.

@@ -153,4 +153,33 @@ test bins-short-record {a record shorter than its length fails} -body {
     spectrum::bins [lrange [synth 64 5 0.7 {}] 0 62] 64
 } -returnCodes error -match glob -result {*holds 63 samples*}
 
+# SPUR LEVELS IN DBC
+test spur-dbc {the largest spur reads at its level below the tone} -body {
+    set spurs [list [list 29 [dbc 0.7 -96] 0.5] [list 3 [dbc 0.7 -110] 1.7]]
+    set result [spectrum::analyse [synth 64 31 0.7 $spurs] 64 31]
+    list [dict get $result spur_bin] [near [dict get $result spur_dbc] -96.0 1e-6]
+} -result {29 1}
+
+test bin-dbc-each {each spur bin reads at its own level, the smaller one too} -body {
+    set record [synth 64 31 0.7 [list [list 29 [dbc 0.7 -96] 0.5] [list 3 [dbc 0.7 -110] 1.7]]]
+    list [near [spectrum::bin_dbc $record 64 31 29] -96.0 1e-6] \
+        [near [spectrum::bin_dbc $record 64 31 3] -110.0 1e-6]
+} -result {1 1}
+
+test bin-dbc-empty {an empty bin reads at the floor of the arithmetic} -body {
+    expr {[spectrum::bin_dbc [synth 64 31 0.7 {}] 64 31 12] < -250}
+} -result 1
+
+test bin-dbc-tone {the tone bin is no spur bin} -body {
+    spectrum::bin_dbc [synth 64 31 0.7 {}] 64 31 31
+} -returnCodes error -match glob -result {*not a spur bin*}
+
+test bin-dbc-range {a bin above fs/2 fails} -body {
+    spectrum::bin_dbc [synth 64 31 0.7 {}] 64 31 33
+} -returnCodes error -match glob -result {*not a spur bin*}
+
+test bin-dbc-garbled {a garbled record fails} -body {
+    spectrum::bin_dbc [lreplace [synth 64 31 0.7 {}] 4 4 garbage] 64 31 29
+} -returnCodes error -match glob -result {*not numeric*}
+
 cleanupTests
