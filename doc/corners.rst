@@ -66,11 +66,13 @@ the sampler core (the first delay-line stage of a driver), 2.0172 V in ``cmfb``,
 Mismatch off the typical corner
 -------------------------------
 The ``offset`` bench was run with its 20 fixed-seed samples at the slow cold and the
-fast hot corner, and ``sfdr`` with 5 samples at tt and ss_cold, on the committed
-circuits (extracted sampler core, segmented trim DAC, six-step search):
+fast hot corner on the circuits of commit f96533a, with the host's bias mirror
+(extracted sampler core, segmented trim DAC, six-step search). ``sfdr`` was run with 5
+samples at tt and ss_cold on the circuits of commit 7f86d24, before the ``vcmi``
+capacitor was split into units and before the bias mirror, and was not run again:
 
 - ``signoff sim signoff/pilot_track.toml offset --corner ss_cold,ff_hot -j 8``
-  (10 min of wall time, 76 min of CPU)
+  (8.4 min of wall time, 65 min of CPU)
 - ``signoff sim signoff/pilot_track.toml sfdr --corner tt,ss_cold --samples 5 -j 8``
   (11 min of wall time, 67 min of CPU)
 
@@ -83,18 +85,21 @@ circuits (extracted sampler core, segmented trim DAC, six-step search):
      - Span, code 0 to 31
      - Final codes
    * - ss_cold, 20 samples
-     - 0.015 to 0.265 mV
-     - -3.02 to +2.34 mV
-     - 22.03 to 22.33 mV
-     - 12 to 20
+     - 0.010 to 0.233 mV
+     - -4.25 to +2.31 mV
+     - 21.80 to 22.39 mV
+     - 12 to 21
    * - ff_hot, 20 samples
-     - 0.008 to 0.300 mV
-     - -3.12 to +2.35 mV
-     - 29.34 to 29.68 mV
-     - 13 to 19
+     - 0.013 to 0.311 mV
+     - -4.37 to +2.38 mV
+     - 29.10 to 29.76 mV
+     - 13 to 20
 
-Every trimmed offset is at most half the limit, and the largest untrimmed offset is
-less than a third of the smallest half span (11.0 mV at ss_cold).
+Every trimmed offset is at most 0.32 mV, about half the limit, and the largest
+untrimmed offset is 40% of the smallest half span (10.9 mV at ss_cold). The untrimmed
+offsets are larger than before the bias mirror (-3.12 to +2.35 mV at ff_hot on
+7f86d24). The mirror's devices draw their own mismatch in every sample, and the cause
+of the change was not analysed further.
 
 .. list-table::
    :header-rows: 1

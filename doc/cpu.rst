@@ -169,6 +169,11 @@ configurations side by side, ``make test`` took 2088 s, with ``model_agree`` sta
 at reltol 1e-4 and the configurations one after the other, the clean-clone run on commit d3cb2be took 1787 s: ``pilot_track`` 720 s for its
 rows and 317 s for its faults, ``mux_sample_hold`` 617 s and 119 s.
 With the ``vcmi`` capacitor split into six units, the run on commit 525ce37 took
-1937 s: ``pilot_track`` 779 s and 316 s, ``mux_sample_hold`` 691 s and 135 s. The two
-runs lie on either side of the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
+1937 s: ``pilot_track`` 779 s and 316 s, ``mux_sample_hold`` 691 s and 135 s. With
+the host's bias mirror in every bench, the run on commit 38ea772 took 1949 s. With the
+model's measured half and quarter cells, which add two cycles to its block runs, the
+run on commit f96533a took 1985 s: ``pilot_track`` 954 s for its rows and 400 s for
+its faults, ``mux_sample_hold`` 480 s and 125 s. The ``model`` and ``model_agree`` runs
+again started last, after the rows before them in the locked limits. Only the run on
+commit d3cb2be was inside the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
 stays open.

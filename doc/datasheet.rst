@@ -126,7 +126,7 @@ while ``held_valid`` is high.
 
 Electrical characteristics
 --------------------------
-The figures come from the clean-clone CI run of ``make test`` on commit 525ce37
+The figures come from the clean-clone CI run of ``make test`` on commit f96533a
 (``signoff run`` on ``signoff/pilot_track.toml`` and ``signoff/sampler_core.toml``, and
 the own checks) at
 the specification's corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
@@ -148,8 +148,8 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - Source
    * - SFDR, 1.4 Vpp differential, 484.4 kHz at 1 MS/s
      - 93.1
-     - 105.8
-     - 110.4
+     - 106.0
+     - 110.6
      - dB
      - extracted, ``sfdr`` (worst at ss_hot)
    * - SFDR under mismatch, 5 samples, tt and ss_cold
@@ -157,47 +157,47 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - 105.7 to 106.7
      - 106.7
      - dB
-     - extracted, outside CI
+     - extracted, outside CI, on the circuits of commit 7f86d24
    * - SNDR with the 85 C noise, 4096 samples, 484.1 kHz
-     - 73.2
-     - 73.8
+     - 73.1
+     - 73.7
      - 74.2
      - dB
      - model, ``model`` (worst at ff_hot)
    * - Model SFDR against transistors, same 64 samples
      -
-     - 0.56
+     - 0.81
      -
      - dB
      - model and extracted, ``model_agree``
    * - Input-referred noise, differential, at 85 C
-     - 96.9
-     - 102.4
-     - 109.1
+     - 97.5
+     - 103.1
+     - 109.9
      - uV rms
      - extracted, estimate from ``.noise``, ``noise``
    * - Settling error 450 ns into hold after a 1.4 V step
      - 0.0003
-     - 0.0018
-     - 0.0018
+     - 0.0019
+     - 0.0019
      - mV
      - extracted, ``settle``
    * - Held error over a full-scale staircase
-     - 0.096
-     - 0.096
-     - 0.130
+     - 0.083
+     - 0.083
+     - 0.128
      - mV
      - extracted, ``function``
    * - Offset after trim, worst of 20 samples
-     - 0.265
-     - 0.284
-     - 0.300
+     - 0.233
+     - 0.285
+     - 0.311
      - mV
      - extracted, ``offset`` at tt, and at ss_cold and ff_hot outside CI
    * - Offset before trim, worst of 20 samples
-     - 3.01
-     - 3.01
-     - 3.12
+     - 4.25
+     - 4.30
+     - 4.37
      - mV
      - extracted, ``offset_range``, as above
    * - Trim span, code 0 to 31
@@ -208,32 +208,32 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - extracted, own check ``dac_span``
    * - Offset left after a trim at 1.98 V and a fall to 1.62 V
      -
-     - 0.283
+     - 0.292
      -
      - mV
      - extracted, own check ``trim_supply_droop`` (tt)
    * - Phase margin, hold loop
      - 75.9
      - 78.3
-     - 80.1
+     - 80.2
      - deg
      - extracted, ``stability``
    * - Phase margin, common-mode loop
-     - 79.0
+     - 79.1
      - 86.3
      - 87.0
      - deg
      - extracted, ``stability``
    * - Power at 1 MS/s, bias included
      -
-     - 0.201
+     - 0.218
      -
      - mW
      - extracted, ``power`` (tt)
    * - Output common mode 10 us after a cold start
-     - 0.08
-     - 0.18
-     - 0.20
+     - 0.01
+     - 0.09
+     - 0.13
      - mV from its reference
      - extracted, ``startup``
    * - Bootstrapped switch on-resistance, VDD/2 +- 0.35 V with the common mode
@@ -262,7 +262,7 @@ analysis. Rows marked "outside CI" name their run in ``doc/corners.rst``.
      - um2
      - drawn, ``signoff/sampler_core.toml``
 
-Not met: the stress check at ff_hot reads 2.0504 V on the ready output of a
+Not met: the stress check at ff_hot reads 2.0497 V on the ready output of a
 bootstrap driver against the 1.98 V rating, and 2.5124 V on the cascode source of a
 channel's gate cell in the multiplexer, which is schematic and lacks the capacitance
 that the drawn cell has on that node (``signoff/pending``).
@@ -273,7 +273,7 @@ These figures come from ``signoff/mux_sample_hold.toml`` (the extracted sampler 
 the multiplexer and the other leaves schematic) at the same corners, with the logic
 top in d_cosim where the sequencer selects the channel, all from the run of
 ``signoff/mux_sample_hold.toml`` in the clean-clone run of ``.ci/run`` on commit
-525ce37. The multiplexer decks run with ngspice's device bypass, which moved the
+f96533a. The multiplexer decks run with ngspice's device bypass, which moved the
 held samples by less than 10 uV in the runs compared on the circuits of d3cb2be (``doc/cpu.rst``); the
 change error at tt read 0.0082 mV with it and 0.0004 mV without it there.
 
@@ -289,21 +289,21 @@ change error at tt read 0.0082 mV with it and 0.0004 mV without it there.
      - Source
    * - Held error of every channel over a full-scale scan, after the trim search
        through the short
-     - 0.079
-     - 0.079
-     - 0.146
+     - 0.077
+     - 0.077
+     - 0.141
      - mV
      - ``mux_held`` (limit 5, worst at ss_hot)
    * - First sample after a full-scale channel change against a later one
-     - 0.0069
-     - 0.0151
-     - 0.0173
+     - 0.0021
+     - 0.0021
+     - 0.0077
      - mV
      - ``mux_change`` (limit 0.15)
    * - Offset of a channel after the trim search through the short
-     - 0.0032
-     - 0.0032
-     - 0.0125
+     - 0.0023
+     - 0.0023
+     - 0.0132
      - mV
      - ``mux_offset`` (limit 0.6, no mismatch)
    * - Offset of a channel after the trim search, worst of 20 mismatch samples
@@ -313,15 +313,15 @@ change error at tt read 0.0082 mV with it and 0.0004 mV without it there.
      - mV
      - ``mux_offset_mismatch`` at tt, outside CI, before ``vcmi`` was split into units
    * - SFDR, 1.4 Vpp at bin 31 on one channel, the others at both ends of the range
-     - 93.57
-     - 107.66
-     - 107.66
+     - 93.7
+     - 111.1
+     - 111.1
      - dB
      - ``mux_sfdr`` (limit 68, worst at ss_hot)
    * - Full-scale tone near fs/2 on an off channel, below full scale
-     - 124.7
-     - 125.6
-     - 125.6
+     - 127.6
+     - 127.6
+     - 128.3
      - dB
      - ``mux_isolation`` at tt and ss_hot (limit 90)
    * - Power added by the multiplexer scanning a channel a sample
@@ -329,7 +329,7 @@ change error at tt read 0.0082 mV with it and 0.0004 mV without it there.
      - 0.025
      -
      - mW
-     - ``mux_power_added`` at tt (limit 0.05), 0.226 mW in all against 0.201 mW
+     - ``mux_power_added`` at tt (limit 0.05), 0.244 mW in all against 0.218 mW
        for the sample-and-hold alone
 
 Switch and OTA noise, and the choice of x

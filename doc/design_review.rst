@@ -83,9 +83,9 @@ column names the test or run that covers each finding.
        the gate pull-down is enabled a few gate delays later.
      - Own stress check on the ``function`` run at ff_hot (every terminal pair of
        every ``sampler_core`` device, fail above 1.98 V), its code tested in
-       ``tests/stress.test``. In the clean-clone CI run on commit 525ce37 the
+       ``tests/stress.test``. In the clean-clone CI run on commit f96533a the
        boosted path reads 1.9812 V and the ``ready`` output of a bootstrap driver
-       2.0504 V, listed as unmet after six attempts (``doc/failures.rst``).
+       2.0497 V, listed as unmet after six attempts (``doc/failures.rst``).
    * - R8
      - The noise budget assumed nf of 2 and no flicker, and reached 117 to 131 uV
        at ff_hot.
@@ -198,7 +198,8 @@ column names the test or run that covers each finding.
      - high
      - ``model_agree`` runs the model with its noise generator off, prints the bin
        of each largest spur and the largest sample difference. Both records put
-       HD3 (bin 29) largest at tt, 106.1 dB against 107.0 dB.
+       HD3 (bin 29) largest at tt, 105.97 dB against 106.78 dB in the clean-clone
+       CI run on commit f96533a.
      - ``model_agree`` row.
    * - R21
      - With a unit sigma of 3.2%, a major step of the segmented DAC switches two

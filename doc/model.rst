@@ -192,7 +192,8 @@ read 1163 ohm, -8,430 ohm/V^2 and 268,000 ohm/V^4 at tt, and the SNDR reads:
      - 63.6 dB
      - 65.3 dB
 
-The row still fails at tt, ss_cold and ss_hot, so the fault is caught. At ss_cold the
+The row still fails at tt, ss_cold and ss_hot, so the fault is caught. The fault run
+of the clean-clone CI run on commit f96533a read the same four figures with r4. At ss_cold the
 switch barely conducts at the top of the range, a staircase level sits 26 mV off the
 cubic and a ramp lag 3.9 ns off its fit, so that figure shows the fault rather than the
 circuit.

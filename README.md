@@ -34,12 +34,12 @@ datasheet is `doc/datasheet.rst`. What is not met or not built is listed in
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` (`make test`) on commit 525ce37,
-which passed in 1937 s of wall time on 8 cores (1787 s on d3cb2be before the `vcmi`
-capacitor was split into units), read from its run folders (`build/signoff/*/spec`), with the exceptions named in the
-Status column. Every bench simulates the extracted sampler core (capacitance only)
-with the other leaves schematic, which signoff's table and `values.csv` label
-"schematic" because not every leaf is drawn. The full corner tables are written to
+Figures are from the clean-clone run of `.ci/run` (`make test`) on commit f96533a,
+which passed in 1985 s of wall time on 8 cores, read from its run folders
+(`build/signoff/*/spec`), with the exceptions named in the Status column. Every bench
+simulates the extracted sampler core (capacitance only) with the other leaves
+schematic, which signoff's table and `values.csv` label "schematic" because not every
+leaf is drawn. The full corner tables are written to
 `build/signoff/pilot_track/spec/table.md` and `build/signoff/mux_sample_hold/spec/table.md`.
 The multiplexer decks run with ngspice's device bypass, which moved their held samples
 by less than 10 uV in the runs compared on the circuits of d3cb2be: at tt the change error read 0.0082 mV
@@ -47,26 +47,26 @@ with it and 0.0004 mV without, the held error 0.0799 against 0.0714 mV (`doc/cpu
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| `function` held error, full-scale staircase | at most 5 mV | 0.096 | 0.125 | 0.130 | 0.118 | met, extracted core |
-| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 105.8 | 100.7 | 93.1 | 110.4 | met, extracted core |
-| `noise`, input-referred, at 85 C at every corner | at most 130 uV | 102.4 | 96.9 | 96.9 | 109.1 | met, estimate from `.noise` |
-| `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0018 | 0.0010 | 0.0013 | 0.0003 | met, extracted core |
-| `offset` after trim, 20 samples | at most 0.6 mV | 0.284 | | | | met, extracted core |
-| `offset_range` before trim, 20 samples | at most 10 mV | 3.01 | | | | met, extracted core |
-| `pm_hold` | at least 60 deg | 78.3 | 80.1 | 79.3 | 75.9 | met, extracted core |
-| `pm_cm`, worse of hold and track | at least 50 deg | 86.3 | 79.0 | 83.7 | 87.0 | met, extracted core |
-| `power` at 1 MS/s | at most 0.55 mW | 0.201 | | | | met, extracted core |
-| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.18 | 0.19 | 0.20 | 0.08 | met, extracted core |
-| `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.8 | 74.2 | 74.2 | 73.2 | met, model |
-| `model_agree`, SFDR difference at tt | at most 3 dB | 0.56 | | | | met, model against extracted core, 105.76 dB against 106.31 dB |
+| `function` held error, full-scale staircase | at most 5 mV | 0.083 | 0.120 | 0.128 | 0.118 | met, extracted core |
+| `sfdr`, bin 31 of 64, 1.4 Vpp | at least 68 dB | 106.0 | 100.7 | 93.1 | 110.6 | met, extracted core |
+| `noise`, input-referred, at 85 C at every corner | at most 130 uV | 103.1 | 97.5 | 97.5 | 109.9 | met, estimate from `.noise` |
+| `settle`, 450 ns after a 1.4 V step | at most 0.15 mV | 0.0019 | 0.0011 | 0.0014 | 0.0003 | met, extracted core |
+| `offset` after trim, 20 samples | at most 0.6 mV | 0.285 | | | | met, extracted core |
+| `offset_range` before trim, 20 samples | at most 10 mV | 4.30 | | | | met, extracted core |
+| `pm_hold` | at least 60 deg | 78.3 | 80.2 | 79.3 | 75.9 | met, extracted core |
+| `pm_cm`, worse of hold and track | at least 50 deg | 86.3 | 79.1 | 83.7 | 87.0 | met, extracted core |
+| `power` at 1 MS/s, both bias mirror branches | at most 0.55 mW | 0.218 | | | | met, extracted core |
+| `startup`, CM error 10 us after a cold ramp | at most 20 mV | 0.09 | 0.13 | 0.12 | 0.01 | met, extracted core |
+| `model_sndr`, 4096 samples, 85 C noise | at least 64 dB | 73.7 | 74.2 | 74.1 | 73.1 | met, model |
+| `model_agree`, SFDR difference at tt | at most 3 dB | 0.81 | | | | met, model against extracted core, 105.97 dB against 106.78 dB |
 | `logic_bench` failures, `logic_reset` unknown outputs | 0, 0 | 0, 0 | | | | met, RTL in Icarus |
 | `flow_setup`, `flow_hold` slack, 5% derate | at least 0 ns | 2.954, 0.215 | | | | met, routed, slow and fast corners |
-| `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.079 | 0.093 | 0.146 | 0.101 | met, `mux_sample_hold` |
-| `mux_change`, first sample after a full-scale change | at most 0.15 mV | 0.0151 | 0.0084 | 0.0069 | 0.0173 | met, `mux_sample_hold`, mostly the bypass's error (see above) |
-| `mux_offset`, a channel after the trim through the short | at most 0.6 mV | 0.0032 | 0.0034 | 0.0109 | 0.0125 | met, no mismatch; 0.348 mV at most in 20 mismatch samples at tt on d3cb2be's circuits (`doc/corners.rst`) |
-| `mux_sfdr`, bin 31 on one channel, the others at both ends | at least 68 dB | 107.7 | 104.8 | 93.6 | 105.3 | met, `mux_sample_hold` |
-| `mux_isolation`, full-scale tone on an off channel | at least 90 dB | 125.6 | | 124.7 | | met, 16-sample record |
-| `mux_power_added` | at most 0.05 mW | 0.025 | | | | met, 0.226 mW in all |
+| `mux_held`, every channel of a scan after the trim through the short | at most 5 mV | 0.077 | 0.094 | 0.141 | 0.101 | met, `mux_sample_hold` |
+| `mux_change`, first sample after a full-scale change | at most 0.15 mV | 0.0021 | 0.0063 | 0.0042 | 0.0077 | met, `mux_sample_hold` |
+| `mux_offset`, a channel after the trim through the short | at most 0.6 mV | 0.0023 | 0.0048 | 0.0100 | 0.0132 | met, no mismatch; 0.348 mV at most in 20 mismatch samples at tt on d3cb2be's circuits (`doc/corners.rst`) |
+| `mux_sfdr`, bin 31 on one channel, the others at both ends | at least 68 dB | 111.1 | 104.6 | 93.7 | 104.1 | met, `mux_sample_hold` |
+| `mux_isolation`, full-scale tone on an off channel | at least 90 dB | 127.6 | | 128.3 | | met, 16-sample record |
+| `mux_power_added` | at most 0.05 mW | 0.025 | | | | met, 0.244 mW in all |
 
 `signoff run signoff/sampler_core.toml` passes on the redrawn core (DRC, LVS,
 extraction, 25,655 um2 against 28,612 um2 before the split) with the bootstrapped
@@ -76,17 +76,19 @@ fault, the main p-well tied to the switch output, is caught by LVS. The planted 
 of `signoff/pilot_track.toml` are the positive summing node on the OTA's
 non-inverting input (`function_tt`), a short in the vote majority of `trim_sar`
 (`logic_bench`) and the main switch gate wired to the select clock instead of the
-boosted gate (`model_sndr`, 42.6 dB at tt in a patched copy, `signoff sim ... model`).
+boosted gate (`model_sndr`, 45.5 dB at tt and 33.6 dB at ss_cold in the fault run of the
+CI run above).
 The fault of `signoff/mux_sample_hold.toml`, channel 3's positive gate cell on the
-select line of channel 2, reads 12.0 dB on `mux_isolation` at tt in a patched copy.
+select line of channel 2, reads 12.0 dB on `mux_isolation` at tt and ss_hot in its fault
+run.
 
 The own checks read the stress of every device of the whole circuit at ff_hot:
-2.0504 V in the `function` run (the ready output of a bootstrap driver, boosted path
-1.9812 V, `cmfb` 2.0118 V, `flip_switches` 1.9916 V) and 2.5124 V in the
+2.0497 V in the `function` run (the ready output of a bootstrap driver, boosted path
+1.9812 V, `cmfb` 2.0114 V, `flip_switches` 1.9916 V) and 2.5124 V in the
 `mux_function` run (the cascode source of a channel's gate cell, which is schematic and
 lacks the 11.5 fF that the drawn cell has on that node, `doc/failures.rst`). Both are
 listed as unmet. The noise bench gives x = 0.13 at tt with the
-switches at 14% and the OTA at 64% of the noise power. Runs outside CI are in
+switches at 14% and the OTA at 63% of the noise power. Runs outside CI are in
 `doc/corners.rst`, and the CPU time of every bench in `doc/cpu.rst`.
 
 ## Blocks
