@@ -173,7 +173,9 @@ With the ``vcmi`` capacitor split into six units, the run on commit 525ce37 took
 the host's bias mirror in every bench, the run on commit 38ea772 took 1949 s. With the
 model's measured half and quarter cells, which add two cycles to its block runs, the
 run on commit f96533a took 1985 s: ``pilot_track`` 954 s for its rows and 400 s for
-its faults, ``mux_sample_hold`` 480 s and 125 s. The ``model`` and ``model_agree`` runs
-again started last, after the rows before them in the locked limits. Only the run on
+its faults, ``mux_sample_hold`` 480 s and 125 s. The run on commit ffc4d78, whose
+changes from f96533a are documents only, took 2106 s: 1029 s and 411 s, 541 s and
+107 s, so two runs of the same decks differed by 6%. The ``model`` and ``model_agree``
+runs again started last, after the rows before them in the locked limits. Only the run on
 commit d3cb2be was inside the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
 stays open.
