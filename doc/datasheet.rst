@@ -346,10 +346,10 @@ near 150 MHz.
 ECE1371 Lecture 10, Noise in SC Circuits (slides 21 to 26, and slide 29 for the
 differential form) solves a loop that the sampling capacitor alone band-limits
 through the switches and 1/gm1. With Cs = 3 pF, gm1 = 0.404 mS and nf = 2.60 from the
-OTA's hold operating point (``noise`` bench at tt and 85 C), its noise falls from 94.6 to 87.8 uV over the same sweep
-and its time constant rises from 7.6 to 16.0 ns (dashed in the plot, from
-``doc/plots/x_lecture.tcl``). The two agree on the sampled part, 57.4 uV, and part in
-hold. Here the output load sets the band whatever Ron is, so a larger Ron neither
+OTA's hold operating point (``noise`` bench at tt and 85 C), its noise falls from 94.6
+to 87.8 uV over the same sweep and its time constant rises from 7.6 to 16.0 ns (dashed
+in the plot, from ``doc/plots/x_lecture.tcl``). The two nearly agree on the sampled
+part, 57.4 uV against the bench's 58.6 uV, and part in hold. Here the output load sets the band whatever Ron is, so a larger Ron neither
 cuts the OTA's noise nor slows the loop, and the noise of S3 grows with it. The
 comparison therefore puts x at the low end, against the lecture's trend. We chose
 x = 0.13 (S3 nfet 14 um, pfet 28 um), where the noise is 103.1 uV at tt and the phase
@@ -357,10 +357,11 @@ margin 78.3 deg. A wider S3 would save at most 1.7 uV (x = 0.05, 2.6 times the
 width), and a narrower one costs 9.6 uV and 3.7 deg by x = 2.3, with the time
 constant within 0.6 ns either way. The S3 gate drive, the only power that x moves,
 changes by less than 1.3 uW of the 0.218 mW.
-From ``.noise`` at tt and 85 C in the ``noise`` run of CI (an
-estimate, extracted core), the switches give 14.0% of the noise power, the OTA 64.3%,
-and the 500 ohm sources 19.1%. The sampled part is 57.4 uV (2kT/(beta Cs) with
-beta = 0.959) and the hold part 84.8 uV.
+From ``.noise`` at tt and 85 C in the ``noise`` run of the clean-clone CI run on
+commit f96533a (an estimate, extracted core), the switches give 14.3% of the noise
+power, the OTA 63.4%, and the 500 ohm sources 19.7%. The sampled part is 58.6 uV
+(2kT/(beta Cs) with the drawn Cs of 3.00 pF and beta = 0.959) and the hold part
+84.8 uV.
 
 .. image:: datasheet_noise_x.png
 
@@ -377,7 +378,7 @@ is kept until the next reset. The RTL counts an unknown ``cmp`` as 0, which the 
 do not, so the host must drive ``cmp`` at all times (see Integration). The residual is
 (1/4 + delta) LSB plus the comparator's threshold error, with delta the step error of
 the DAC at the code found. A code trimmed at 1.98 V holds when the supply falls to
-1.62 V (0.283 mV left, own check ``trim_supply_droop``).
+1.62 V (0.292 mV left, own check ``trim_supply_droop`` in the CI run on f96533a).
 
 ``trim_sar`` alone has these pins (``VOTES`` = 15 held samples per decision):
 
@@ -508,21 +509,22 @@ tt), not from the extracted 3.13 pF.
 Curves
 ------
 SFDR and SNDR over input frequency at tt: the model with and without the 85 C noise
-(``make sweep-frequency-model``) and the transistors at three bins
-(``make sweep-frequency-transistors``).
+(``make sweep-frequency-model``, circuits of commit f96533a) and the transistors at
+three bins (``make sweep-frequency-transistors``, circuits of commit 4c3a003).
 
 .. image:: datasheet_frequency.png
 
 SFDR over supply at tt and ss (27 C) against a transmission-gate sampler of the same
-Cs (``make sweep-supply``). pilot-track falls from 112.5 to 97.9 dB at tt over the
-range. The transmission gate reads 80.7 dB at 1.98 V and 70.2 dB at 1.8 V at tt, and
+Cs (``make sweep-supply``, circuits of commit 4c3a003). pilot-track falls from 112.5
+to 97.9 dB at tt over the range. The transmission gate reads 80.7 dB at 1.98 V and 70.2 dB at 1.8 V at tt, and
 58.8 dB at 1.62 V with a relaxed record start. Its other points wrote no record,
 because its ``vcmi`` moves with the tone (``doc/sweeps.rst``).
 
 .. image:: datasheet_supply.png
 
 Held spectrum at tt, 64 samples of a 484.4 kHz tone, transistors with the extracted
-core and the model with its noise off (``model_agree`` run).
+core and the model with its noise off (``model_agree`` run at tt on the circuits of
+commit f96533a).
 
 .. image:: datasheet_spectrum.png
 

@@ -345,6 +345,16 @@ shared reader takes only lines in the form that ``print`` writes. The check read
 log with its own pattern again, and the same log then passes (S2 425.5, S3 724.8 and
 S4 5318 ohm at ss_cold).
 
+Model DAC cells and hold settling
+---------------------------------
+The model took the half cell (two units in series) and the quarter cells (four in
+series) as exactly a half and a quarter of a unit, and scaled the hold-loop transfer by
+1 - exp(-t_hold/tau_hold), although the staircase fit read at the end of the hold
+already contains what the loop has not settled. The block runs now step each cell in
+its own cycle against the centre code: 0.474 and 0.231 LSB at tt, 5% and 8% short
+(the cause inside the stacks was not analysed). The model scales the cells to these
+steps and applies no settling factor (Real-number model).
+
 Model track resistance without a fourth-order term
 --------------------------------------------------
 With the main-gate fault of the planted case applied to a copy, ``model_agree`` at tt

@@ -49,7 +49,8 @@ and 85 C, which gives ``noise_v`` and Cs. The ``model`` bench runs the transient
 reltol 1e-4 and ``model_agree`` at 1e-5. At 1e-4 the third-order term reads about 5%
 lower (-3.49e-5 against -3.69e-5 1/V^2 at tt), which moves HD3 by about half a dB.
 
-At tt (``signoff sim signoff/pilot_track.toml model --corner tt``):
+At tt (``signoff sim signoff/pilot_track.toml model --corner tt``, the same figures as
+the ``model`` run of the clean-clone CI run on commit f96533a):
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +99,8 @@ sit near 82 dB. It prints both SFDR figures, the largest spur of each record sid
 side (bin and dBc, with each record's level at the other's spur bin), and the largest
 sample difference.
 
-At tt (``signoff sim signoff/pilot_track.toml model_agree --corner tt``):
+At tt (``signoff sim signoff/pilot_track.toml model_agree --corner tt``, the same figures
+as the clean-clone CI run on commit f96533a):
 
 .. list-table::
    :header-rows: 1
@@ -114,23 +116,25 @@ At tt (``signoff sim signoff/pilot_track.toml model_agree --corner tt``):
      - bin 29 (HD3), -106.78 dBc
 
 The difference is 0.81 dB. The samples differ by 63 uV at most. Nearly all of it is a
-gain 88 ppm lower in the transistors (4.7 uV remain after it), which is the droop
-(omega tau)^2 = 85 ppm of the track RC at 484 kHz with tau = 3.04 ns. The model's
-first-order lag v - tau dv/dt leaves this out, because its ports carry the input and
-its slope but not its curvature.
+gain 88 ppm lower in the transistors (4.7 uV remain after it), which is
+(omega tau)^2 = 85 ppm at 484 kHz with tau = 3.04 ns. The track RC passes the tone at
+1 - (omega tau)^2/2, while the model's first-order lag v - tau dv/dt gives
+1 + (omega tau)^2/2. The model cannot take the second-order term, because its ports
+carry the input and its slope but not its curvature.
 
 The own check ``model_samples`` reads the two records of the ``model_agree`` run at tt
 and fails if they differ by more than 171 uV in any sample, which is half a 12-bit
 LSB of the 1.4 Vpp range. The SFDR agreement judges about 1 uV of harmonic amplitude
 near -106 dBc and cannot see a gain, offset or lag error, since those fall on the
-tone or at DC. With today's 63 uV the bound still catches a further gain error of
+tone or at DC. With the 63 uV of that run the bound still catches a further gain error of
 150 ppm, an offset of 110 uV or a lag of 75 ps at the tone's peak slope.
 
 Model rows and sweeps
 ---------------------
 ``model`` runs a coherent 4096-sample record on bin 1983 (484.1 kHz) with the 85 C noise
 and reads 73.70 dB SNDR at tt and 74.12 dB at ss_hot
-(``signoff sim signoff/pilot_track.toml model --corner tt``, and ``--corner ss_hot``).
+(``signoff sim signoff/pilot_track.toml model --corner tt``, and ``--corner ss_hot``,
+the same as the clean-clone CI run on commit f96533a).
 ``make sweep-frequency-model`` runs 9 bins from 7.6 to 499.3 kHz at tt
 (``signoff sim configs/model_sweep.toml model_sweep --corner tt``). The SNDR stays at
 73.70 dB and the noiseless SFDR falls from 107.38 to 107.36 dB. The SFDR with noise
@@ -148,8 +152,9 @@ top of the input range (``signoff run signoff/sampler_core.toml`` on that copy r
 through the even terms of the track resistance. The fault is listed in
 ``signoff/pilot_track.toml`` with ``fails = "spec:model_sndr"``.
 
-``model_agree`` was run on a patched copy at tt
-(``signoff sim signoff/pilot_track.toml model_agree --corner tt``). Its ``sfdr`` deck
+``model_agree`` was run at tt on a patched copy of the circuits of commit 38ea772,
+which are those of f96533a (``signoff sim signoff/pilot_track.toml model_agree --corner
+tt``). Its ``sfdr`` deck
 writes no record there, because vcmi carries the square of the held signal and moves
 by up to 370 uV over 8 cycles against the 50 uV start condition. In that copy alone the
 vcmi limit was raised to 100 uV, so that the record starts at cycle 19 as in the clean
@@ -164,9 +169,9 @@ mid-range, where the tone's slope is large, and so overstate HD3. The fourth-pow
 term r4 was added to the track resistance, fitted from the same ramps, and the rerun
 on the patched copy read 46.49 dB for the model against 46.71 dB, a difference of
 0.22 dB, with HD3 (bin 29) largest in both. The samples still differ by 1.72 mV, close
-to the peaks of the tone, where the lag reaches 13 ns and the droop (omega tau)^2 of
-the track RC alone reaches 1.1 mV. As in the clean circuit, that droop needs the
-curvature of the input, which the model's ports do not carry. Note that the ramps
+to the peaks of the tone, where the lag reaches 13 ns and (omega tau)^2, the gap between
+the track RC and the model's first-order lag, reaches 1.1 mV. As in the clean circuit,
+that term needs the curvature of the input, which the model's ports do not carry. Note that the ramps
 start 40 ns before the sampling instant, which is only 3 time constants at the top of
 the range, so the lag there reads about 5% low.
 

@@ -18,6 +18,11 @@ its table to ``build/sweeps/NAME.txt`` (a point without a figure reads ``nan``) 
 exits 1 when a point has no figure. The tables are copied to ``doc/data/`` for the
 datasheet plots.
 
+``make sweep-x`` and ``make sweep-frequency-model`` ran on the circuits of commit
+f96533a. ``make sweep-supply`` and ``make sweep-frequency-transistors`` ran on the
+circuits committed with 4c3a003, before the ``vcmi`` capacitor was split into units
+and before the host's bias mirror, and were not run again.
+
 Noise and hold time constant over x
 -----------------------------------
 ``make sweep-x`` writes ``flip_switches`` with S3's nfets from 36 to 0.9 um wide, the
@@ -156,8 +161,9 @@ differential stage. ``doc/plots/x_lecture.tcl`` evaluates these at the swept x i
 ``doc/data/x_lecture.dat`` (dashed in ``doc/datasheet_noise_x.png``), at 85 C with
 this circuit's values:
 
-- C1 = Cs = 3 pF per side. The ``noise`` bench reads 3.13 pF with the wiring and
-  beta = 0.959, so beta·Cs is 3.00 pF.
+- C1 = Cs = 3 pF per side, the drawn MIM units. The ``noise`` bench reads 3.13 pF
+  on the extracted core, with the wiring and the metal 4 coupling over each unit,
+  and beta = 0.959.
 - gm1 = 0.4039 mS, XMINP at the hold operating point of the ``noise`` bench at tt
   and 85 C.
 - nf = 1 + (gm of the folding sources + gm of the sink)/gm1 = 1 + (0.481 + 0.165)/0.4039
@@ -214,9 +220,9 @@ this circuit's values:
      - 16.0
      - 14.3
 
-The two agree on the sampled part. 2kT/C1 with 3 pF gives 57.4 uV, and so does the
-bench's 2kT/(beta·Cs), which it takes over the 53.9 uV that the track ``.noise`` reads
-at tt (``doc/failures.rst``). They part in hold from the first point on. The
+The two nearly agree on the sampled part. 2kT/C1 with 3 pF gives 57.4 uV, and the
+bench's 2kT/(beta·Cs) with the drawn 3.00 pF and beta = 0.959 gives 58.6 uV, which it
+takes over the 53.9 uV that the track ``.noise`` reads at tt (``doc/failures.rst``). They part in hold from the first point on. The
 lecture's hold part falls from 75.2 to 66.5 uV over the sweep, and the measured one
 rises from 82.8 to 96.3 uV, so the totals are 7 uV apart at x = 0.05 and 25 uV apart
 at 2.3. The time constants cross near x = 2. Below that the loop is up to twice as

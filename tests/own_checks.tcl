@@ -103,9 +103,10 @@ if {$mode eq "--from"} {
 # The 3 dB SFDR agreement of model_agree judges spurs near -106 dBc, about 1 uV of
 # harmonic amplitude, and is blind to gain, offset and lag, which fall on the tone
 # and DC. Half a 12-bit LSB of the 1.4 Vpp range (171 uV) bounds them, so a code read
-# from the model moves by one at most. With today's 63 uV at tt, mostly the track
-# filter's droop at 484 kHz that the first-order lag leaves out, it still catches a
-# further gain error of 150 ppm, an offset of 110 uV or a lag of 75 ps.
+# from the model moves by one at most. The clean-clone CI run on f96533a read 63 uV
+# at tt, nearly all a gain of (omega tau)^2 between the track RC and the model's
+# first-order lag. The bound still catches a further gain error of 150 ppm, an
+# offset of 110 uV or a lag of 75 ps.
 set sample_bound_uv 171.0
 
 proc model_samples_check {folder} {
