@@ -175,7 +175,8 @@ model's measured half and quarter cells, which add two cycles to its block runs,
 run on commit f96533a took 1985 s: ``pilot_track`` 954 s for its rows and 400 s for
 its faults, ``mux_sample_hold`` 480 s and 125 s. The run on commit ffc4d78, whose
 changes from f96533a are documents only, took 2106 s: 1029 s and 411 s, 541 s and
-107 s, so two runs of the same decks differed by 6%. The ``model`` and ``model_agree``
+107 s, so two runs of the same decks differed by 6%. The run on commit a0bd6b5, again
+the same decks, took 2185 s: 1104 s and 420 s, 522 s and 118 s. The ``model`` and ``model_agree``
 runs again started last, after the rows before them in the locked limits. Only the run on
 commit d3cb2be was inside the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
 stays open.
