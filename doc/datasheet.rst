@@ -323,7 +323,9 @@ change error at tt read 0.0082 mV with it and 0.0004 mV without it there.
      - 127.6
      - 128.3
      - dB
-     - ``mux_isolation`` at tt and ss_hot (limit 90)
+     - ``mux_isolation`` at tt and ss_hot (limit 90), schematic gate cells, which
+       lack the input-to-output capacitance of the drawn cell; with it the isolation
+       is lower
    * - Power added by the multiplexer scanning a channel a sample
      -
      - 0.025

@@ -65,7 +65,7 @@ with it and 0.0004 mV without, the held error 0.0799 against 0.0714 mV (`doc/cpu
 | `mux_change`, first sample after a full-scale change | at most 0.15 mV | 0.0021 | 0.0063 | 0.0042 | 0.0077 | met, `mux_sample_hold` |
 | `mux_offset`, a channel after the trim through the short | at most 0.6 mV | 0.0023 | 0.0048 | 0.0100 | 0.0132 | met, no mismatch; 0.348 mV at most in 20 mismatch samples at tt on d3cb2be's circuits (`doc/corners.rst`) |
 | `mux_sfdr`, bin 31 on one channel, the others at both ends | at least 68 dB | 111.1 | 104.6 | 93.7 | 104.1 | met, `mux_sample_hold` |
-| `mux_isolation`, full-scale tone on an off channel | at least 90 dB | 127.6 | | 128.3 | | met, 16-sample record |
+| `mux_isolation`, full-scale tone on an off channel | at least 90 dB | 127.6 | | 128.3 | | met, 16-sample record, schematic gate cells; lower with the drawn cell's input-to-output capacitance |
 | `mux_power_added` | at most 0.05 mW | 0.025 | | | | met, 0.244 mW in all |
 
 `signoff run signoff/sampler_core.toml` passes on the redrawn core (DRC, LVS,
