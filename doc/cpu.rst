@@ -176,7 +176,14 @@ run on commit f96533a took 1985 s: ``pilot_track`` 954 s for its rows and 400 s 
 its faults, ``mux_sample_hold`` 480 s and 125 s. The run on commit ffc4d78, whose
 changes from f96533a are documents only, took 2106 s: 1029 s and 411 s, 541 s and
 107 s, so two runs of the same decks differed by 6%. The run on commit a0bd6b5, again
-the same decks, took 2185 s: 1104 s and 420 s, 522 s and 118 s. The ``model`` and ``model_agree``
+the same decks, took 2185 s: 1104 s and 420 s, 522 s and 118 s. The run on commit
+aa3b62e, again the same decks, took 2613 s: 1283 s and 467 s, 705 s and 130 s. The ``model`` and ``model_agree``
 runs again started last, after the rows before them in the locked limits. Only the run on
 commit d3cb2be was inside the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
 stays open.
+
+The longest single runs of the run on aa3b62e, read from the file times of their run
+folders, stay well inside their time-outs: ``mux_sfdr`` 703 s at tt (90 min),
+``model_agree`` 655 s (30 min), ``mux_function`` 555 s at ss_cold (45 min) and
+``sfdr`` 330 s at ss_cold (60 min). Each is a wall time with the other runs of the
+configuration beside it, so it is longer than the CPU time in the table above.
