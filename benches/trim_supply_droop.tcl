@@ -5,33 +5,84 @@ require_environment
 set work $::env(SIGNOFF_DIR)
 set vvp [build_search $root $work]
 
+# RAIL AND HOST CLOCKS
+# The rail falls from 1.98 V to 1.62 V between 23 and 24 us, after the search has
+# ended. Each clock is the rail times a unit pulse, written as a piecewise-linear
+# source at the corners of both. A behavioural source that multiplied the two made
+# the deck take about six times the CPU (doc/cpu.rst).
+set rail {0 1.98 23e-6 1.98 24e-6 1.62}
+set stop 29e-6
+
+proc rail_at {time} {
+    set points $::rail
+    foreach {from low} [lrange $points 0 end-2] {to high} [lrange $points 2 end] {
+        if {$to eq ""} {
+            break
+        }
+        if {$time <= $to} {
+            return [expr {$time <= $from ? $low : $low + ($high - $low) * ($time - $from) / ($to - $from)}]
+        }
+    }
+    return [lindex $points end]
+}
+
+# Corners of pulse(0 1 delay 1n 1n width 1u) up to the stop time
+proc unit_corners {delay width} {
+    set corners {}
+    for {set cycle 0} {$cycle * 1e-6 + $delay < $::stop} {incr cycle} {
+        set start [expr {$cycle * 1e-6 + $delay}]
+        lappend corners $start 0 [expr {$start + 1e-9}] 1 \
+            [expr {$start + 1e-9 + $width}] 1 [expr {$start + 2e-9 + $width}] 0
+    }
+    return $corners
+}
+
+proc unit_at {corners time} {
+    set level 0
+    foreach {from low} [lrange $corners 0 end-2] {to high} [lrange $corners 2 end] {
+        if {$to eq "" || $time < $from} {
+            break
+        }
+        set level [expr {$time >= $to ? $high : $low + ($high - $low) * ($time - $from) / ($to - $from)}]
+    }
+    return $level
+}
+
+proc rail_clock {delay width} {
+    set corners [unit_corners $delay $width]
+    set times [lsort -real -unique [concat 0 [dict keys $corners] [dict keys $::rail]]]
+    set points {}
+    foreach time $times {
+        lappend points [format "%.6gn %.6g" [expr {$time * 1e9}] \
+            [expr {[rail_at $time] * [unit_at $corners $time]}]]
+    }
+    return [join $points " "]
+}
+
 # DECK
 set deck [file join $work droop.sp]
 write_text $deck [string map [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) \
-        @ROOT@ $root @SEARCH@ [search_netlist $vvp 0.8]] {trim_supply_droop: trim at 1.98 V, offset read after the rail falls to 1.62 V
+        @ROOT@ $root @SEARCH@ [search_netlist $vvp 0.8] @RAIL@ $rail @TRK@ [rail_clock 0 529e-9] \
+        @TRKE@ [rail_clock 0 524e-9] @HLD@ [rail_clock 540e-9 449e-9] \
+        @STOP@ $stop] {trim_supply_droop: trim at 1.98 V, offset read after the rail falls to 1.62 V
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/sample_hold.spice
 
 * FALLING RAIL, BIAS AND DEVICE UNDER TEST
-* The load of the fixture, on a rail that falls from 1.98 V to 1.62 V between 23
-* and 24 us, after the search has ended. Host clocks, inputs and trim lines
-* follow the rail.
-Vsupply vdd 0 pwl(0 1.98 23u 1.98 24u 1.62)
+* The load of the fixture. Host clocks, inputs and trim lines follow the rail.
+Vsupply vdd 0 pwl(@RAIL@)
 .include @ROOT@/benches/bias.inc
 Xdut inp inn outp outn trk trke hld trim4 trim3 trim2 trim1 trim0 half quarter ibias ckn_p dlyn_p ready_p ready3_p ckn_n dlyn_n ready_n ready3_n vdd 0 sample_hold
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * CLOCKS ON THE RAIL
-Vtrku trk_unit 0 pulse(0 1 0 1n 1n 529n 1u)
-Btrk trk_drive 0 V = v(vdd) * v(trk_unit)
+Vtrk trk_drive 0 pwl(@TRK@)
 Rtrk trk_drive trk 50
-Vtrkeu trke_unit 0 pulse(0 1 0 1n 1n 524n 1u)
-Btrke trke_drive 0 V = v(vdd) * v(trke_unit)
+Vtrke trke_drive 0 pwl(@TRKE@)
 Rtrke trke_drive trke 50
-Vhldu hld_unit 0 pulse(0 1 540n 1n 1n 449n 1u)
-Bhld hld_drive 0 V = v(vdd) * v(hld_unit)
+Vhld hld_drive 0 pwl(@HLD@)
 Rhld hld_drive hld 50
 
 * 8 MV DIFFERENTIAL INPUT THROUGH 500 OHM
@@ -54,7 +105,7 @@ Bcodeq codeq 0 V = v(vdd) * v(sarquarter)
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sarhalf) v(sarquarter) v(sardone)
-tran 5n 29u
+tran 5n @STOP@
 let held = v(outp) - v(outn)
 let code = 16 * v(sar4) + 8 * v(sar3) + 4 * v(sar2) + 2 * v(sar1) + v(sar0)
 meas tran untrimmed find held at=15.989u

@@ -137,21 +137,29 @@ copy of the run's deck with nothing else on the machine). So does ``sfdr``, whic
      - 118 s
      - 1
      - 2 min
-   * - own checks
-     - ``dac_span`` at four corners, the droop bench, ``switch_ron``, the stress reads,
-       the ``model_samples`` read of the ``model_agree`` records
-     - about 5 min, not taken again
+   * - own checks beside the configurations
+     - ``dac_span`` at four corners, ``trim_supply_droop`` (29 us transient with Icarus
+       on a falling rail, KLU, 157 s alone), ``startup_late_bias`` at ss_cold and
+       ss_hot, ``switch_res`` at ss_cold
+     - 381 s for all of them (``tclsh tests/own_checks.tcl --beside``, alone)
      - 1
-     - 5 min
-   * - own check ``startup_late_bias``
-     - 16.1 us transient from zero with the bias 5 us late, at ss_cold and ss_hot
-     - 32 s (at ss_cold)
-     - 2
-     - 1 min
+     - 6.5 min
+   * - own checks after the configurations
+     - the stress reads of the ``function`` and ``mux_function`` runs, the
+       ``model_samples`` read of the ``model_agree`` records
+     - reads only
+     - 1
+     - 0 min
 
-The sum is about 139 CPU-min: 72 in ``signoff/pilot_track.toml``, 60 in
-``signoff/mux_sample_hold.toml``, 1 in ``signoff/sampler_core.toml`` and 6 in the own
+The sum is about 140 CPU-min: 72 in ``signoff/pilot_track.toml``, 60 in
+``signoff/mux_sample_hold.toml``, 1 in ``signoff/sampler_core.toml`` and 6.5 in the own
 checks.
+
+The droop bench once drew its host clocks as behavioural sources, each the rail times
+a unit pulse. That deck took 1479 s of CPU alone at tt, against 157 s for the same
+deck with the clocks as piecewise-linear sources (copies of the deck cut to 8 us,
+285 s against 44 s). The own checks then took about 28 CPU-min, not the 6 that this table gave
+them, a figure that had not been measured again.
 
 Runs outside CI are not in the sum. ``make sweep-x`` took 12.0 CPU-min,
 ``make sweep-frequency-model`` 3.1 and ``make sweep-load`` 20.5 (1232 s), each the user
@@ -186,4 +194,8 @@ The longest single runs of the run on aa3b62e, read from the file times of their
 folders, stay well inside their time-outs: ``mux_sfdr`` 703 s at tt (90 min),
 ``model_agree`` 655 s (30 min), ``mux_function`` 555 s at ss_cold (45 min) and
 ``sfdr`` 330 s at ss_cold (60 min). Each is a wall time with the other runs of the
-configuration beside it, so it is longer than the CPU time in the table above.
+configuration beside it, so it is longer than the CPU time in the table above. That
+reading left out the own checks. In the clean-clone run on 00816e9 the droop bench,
+with its behavioural clocks, took 27 min beside the configurations against its 30 min
+time-out, and in a later CI run of the same commit the check reported that its run
+had exited abnormally, with no other line (doc/failures.rst).

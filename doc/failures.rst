@@ -372,3 +372,21 @@ for every noise figure. ``signoff sim`` shortens a long summary line to its firs
 figures and "and 3 more", and the table reader took the line as a failed run. It now
 drops that tail, so that a figure left out of the line reads "not printed". The noise
 figures that the table needs all come before it.
+
+Droop bench past its time-out
+-----------------------------
+The ``trim_supply_droop`` bench put the host clocks on the falling rail through
+behavioural sources, each the rail times a unit pulse. Run alone with ``signoff sim
+configs/own_checks.toml trim_supply_droop --corner tt``, on the extracted core, it
+took 1479 s of CPU. Beside the three configurations of ``make test`` it took 27 min
+of wall time in the clean-clone run on 00816e9, close to the 30 min time-out of a
+signoff run, and in a later CI run of the same commit the own check failed because
+its run had exited abnormally. Tcl's closing line was the only cause that the check printed, so
+the time-out is the likely cause rather than a seen one. Why ngspice takes so many
+more steps with the behavioural sources was not analysed.
+
+Fix: the bench writes each clock as a piecewise-linear source at the corners of the
+rail and of the pulse, which is exact wherever either of the two is flat. The same
+run takes 157 s, and its figures moved by at most 0.2 uV (0.2917 mV at 1.62 V,
+0.2611 mV at 1.98 V, 7.9887 mV untrimmed, code 6, half off). A run that fails in an
+own check now reports the last line that signoff printed before Tcl's own.

@@ -35,6 +35,16 @@ proc report {name ok message {ran 1}} {
     }
 }
 
+# Last line that a failed command printed. Tcl adds its own closing line, which
+# says nothing of the cause.
+proc last_line {output} {
+    set lines [split [string trimright $output] \n]
+    if {[lindex $lines end] eq "child process exited abnormally" && [llength $lines] > 1} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return [lindex $lines end]
+}
+
 # Reads "name = number" lines of one bench's post output
 proc figures {path} {
     return [name_values [read_text $path]]
@@ -92,7 +102,7 @@ if {$mode eq "--from"} {
     foreach {config bench name} {pilot_track function stress_ff_hot mux_sample_hold mux_function stress_mux_ff_hot} {
         set out build/own/$bench
         if {[catch {exec signoff sim signoff/$config.toml $bench --corner ff_hot --out $out 2>@1} output]} {
-            report $name 0 "the $bench bench did not run at ff_hot: [lindex [split $output \n] end]" 0
+            report $name 0 "the $bench bench did not run at ff_hot: [last_line $output]" 0
         } else {
             stress_from [file join $out spec] $bench $name
         }
@@ -158,7 +168,7 @@ if {$mode eq "--from"} {
 } elseif {$mode ne "--beside"} {
     set out build/own/model_agree
     if {[catch {exec signoff sim signoff/pilot_track.toml model_agree --corner tt --out $out 2>@1} output]} {
-        report model_samples 0 "the model_agree bench did not run at tt: [lindex [split $output \n] end]" 0
+        report model_samples 0 "the model_agree bench did not run at tt: [last_line $output]" 0
     } else {
         model_samples_check [file join $out spec]
     }
@@ -170,7 +180,7 @@ if {$mode eq "--from"} {
 proc dac_span_check {} {
     set out build/own/dac_span
     if {[catch {exec signoff sim configs/own_checks.toml dac_span --samples 0 -j 2 --out $out 2>@1} output]} {
-        report dac_span 0 "the dac_span deck did not run: [lindex [split $output \n] end]" 0
+        report dac_span 0 "the dac_span deck did not run: [last_line $output]" 0
         return
     }
     set ok 1
@@ -200,7 +210,7 @@ proc dac_span_check {} {
 proc droop_check {} {
     set out build/own/trim_supply_droop
     if {[catch {exec signoff sim configs/own_checks.toml trim_supply_droop --corner tt --samples 0 -j 1 --out $out 2>@1} output]} {
-        report trim_supply_droop 0 "the droop bench did not run: [lindex [split $output \n] end]" 0
+        report trim_supply_droop 0 "the droop bench did not run: [last_line $output]" 0
         return
     }
     set log [file join $out spec trim_supply_droop tt command.log]
@@ -227,7 +237,7 @@ proc droop_check {} {
 proc late_bias_check {} {
     set out build/own/startup_late_bias
     if {[catch {exec signoff sim configs/own_checks.toml startup_late_bias --corner ss_cold,ss_hot --samples 0 -j 2 --out $out 2>@1} output]} {
-        report startup_late_bias 0 "the late-bias bench did not run: [lindex [split $output \n] end]" 0
+        report startup_late_bias 0 "the late-bias bench did not run: [last_line $output]" 0
         return
     }
     set ok 1
@@ -288,7 +298,7 @@ proc switch_check {log} {
 proc switch_run {} {
     set out build/own/switch_res
     if {[catch {exec signoff sim signoff/pilot_track.toml switch_res --corner ss_cold --out $out 2>@1} output]} {
-        report switch_ron 0 "the switch_res bench did not run at ss_cold: [lindex [split $output \n] end]" 0
+        report switch_ron 0 "the switch_res bench did not run at ss_cold: [last_line $output]" 0
     } else {
         switch_check [file join $out spec switch_res ss_cold run.log]
     }
