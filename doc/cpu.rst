@@ -185,9 +185,11 @@ its faults, ``mux_sample_hold`` 480 s and 125 s. The run on commit ffc4d78, whos
 changes from f96533a are documents only, took 2106 s: 1029 s and 411 s, 541 s and
 107 s, so two runs of the same decks differed by 6%. The run on commit a0bd6b5, again
 the same decks, took 2185 s: 1104 s and 420 s, 522 s and 118 s. The run on commit
-aa3b62e, again the same decks, took 2613 s: 1283 s and 467 s, 705 s and 130 s. The ``model`` and ``model_agree``
-runs again started last, after the rows before them in the locked limits. Only the run on
-commit d3cb2be was inside the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
+aa3b62e, again the same decks, took 2613 s: 1283 s and 467 s, 705 s and 130 s. With
+the droop bench on piecewise-linear clocks, the run on commit ebb3081 took 2302 s:
+1008 s and 413 s, 736 s and 127 s, with the droop run 3 min beside the
+configurations. The ``model`` and ``model_agree`` runs again started last, after the
+rows before them in the locked limits. Only the run on commit d3cb2be was inside the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
 stays open.
 
 The longest single runs of the run on aa3b62e, read from the file times of their run
