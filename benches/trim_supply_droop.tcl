@@ -9,21 +9,20 @@ set vvp [build_search $root $work]
 # The rail falls from 1.98 V to 1.62 V between 23 and 24 us, after the search has
 # ended. Each clock is the rail times a unit pulse, written as a piecewise-linear
 # source at the corners of both. A behavioural source that multiplied the two made
-# the deck take about six times the CPU (doc/cpu.rst).
+# the deck take about nine times the CPU (doc/cpu.rst).
 set rail {0 1.98 23e-6 1.98 24e-6 1.62}
 set stop 29e-6
 
-proc rail_at {time} {
-    set points $::rail
+# Level of a piecewise-linear time and value list at a time, held beyond its ends
+proc level_at {points time} {
+    set level [lindex $points 1]
     foreach {from low} [lrange $points 0 end-2] {to high} [lrange $points 2 end] {
-        if {$to eq ""} {
+        if {$time < $from} {
             break
         }
-        if {$time <= $to} {
-            return [expr {$time <= $from ? $low : $low + ($high - $low) * ($time - $from) / ($to - $from)}]
-        }
+        set level [expr {$time >= $to ? $high : $low + ($high - $low) * ($time - $from) / ($to - $from)}]
     }
-    return [lindex $points end]
+    return $level
 }
 
 # Corners of pulse(0 1 delay 1n 1n width 1u) up to the stop time
@@ -37,24 +36,13 @@ proc unit_corners {delay width} {
     return $corners
 }
 
-proc unit_at {corners time} {
-    set level 0
-    foreach {from low} [lrange $corners 0 end-2] {to high} [lrange $corners 2 end] {
-        if {$to eq "" || $time < $from} {
-            break
-        }
-        set level [expr {$time >= $to ? $high : $low + ($high - $low) * ($time - $from) / ($to - $from)}]
-    }
-    return $level
-}
-
 proc rail_clock {delay width} {
     set corners [unit_corners $delay $width]
     set times [lsort -real -unique [concat 0 [dict keys $corners] [dict keys $::rail]]]
     set points {}
     foreach time $times {
         lappend points [format "%.6gn %.6g" [expr {$time * 1e9}] \
-            [expr {[rail_at $time] * [unit_at $corners $time]}]]
+            [expr {[level_at $::rail $time] * [level_at $corners $time]}]]
     }
     return [join $points " "]
 }

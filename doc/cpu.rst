@@ -158,8 +158,9 @@ checks.
 The droop bench once drew its host clocks as behavioural sources, each the rail times
 a unit pulse. That deck took 1479 s of CPU alone at tt, against 157 s for the same
 deck with the clocks as piecewise-linear sources (copies of the deck cut to 8 us,
-285 s against 44 s). The own checks then took about 28 CPU-min, not the 6 that this table gave
-them, a figure that had not been measured again.
+285 s against 44 s). The own checks then took about 28 CPU-min, not the 6 that this
+table gave them, a figure that had not been measured again, so the sum was then about
+161 CPU-min, above its aim.
 
 Runs outside CI are not in the sum. ``make sweep-x`` took 12.0 CPU-min,
 ``make sweep-frequency-model`` 3.1 and ``make sweep-load`` 20.5 (1232 s), each the user
@@ -188,16 +189,19 @@ the same decks, took 2185 s: 1104 s and 420 s, 522 s and 118 s. The run on commi
 aa3b62e, again the same decks, took 2613 s: 1283 s and 467 s, 705 s and 130 s. With
 the droop bench on piecewise-linear clocks, the run on commit ebb3081 took 2302 s:
 1008 s and 413 s, 736 s and 127 s, with the droop run 3 min beside the
-configurations. The ``model`` and ``model_agree`` runs again started last, after the
-rows before them in the locked limits. Only the run on commit d3cb2be was inside the aim of 30 min, and ``ci_cpu`` in ``signoff/pending``
-stays open.
+configurations. The run on commit 2664552, whose changes from ebb3081 are documents
+only, took 2088 s: 980 s and 386 s, 585 s and 118 s. The ``model`` and ``model_agree`` runs again started last, after
+the rows before them in the locked limits. Only the run on commit d3cb2be was inside
+the aim of 30 min, and ``ci_cpu`` in ``signoff/pending`` stays open.
 
-The longest single runs of the run on aa3b62e, read from the file times of their run
-folders, stay well inside their time-outs: ``mux_sfdr`` 703 s at tt (90 min),
-``model_agree`` 655 s (30 min), ``mux_function`` 555 s at ss_cold (45 min) and
-``sfdr`` 330 s at ss_cold (60 min). Each is a wall time with the other runs of the
-configuration beside it, so it is longer than the CPU time in the table above. That
-reading left out the own checks. In the clean-clone run on 00816e9 the droop bench,
-with its behavioural clocks, took 27 min beside the configurations against its 30 min
-time-out, and in a later CI run of the same commit the check reported that its run
-had exited abnormally, with no other line (doc/failures.rst).
+The longest single runs of the clean-clone run on 2664552, read from the file times of
+their run folders, all ended inside 28% of their time-outs: ``model_agree`` 490 s at tt
+(30 min), ``main_gate_on_clock`` 383 s (30 min), ``mux_sfdr`` 557 s at ss_hot (90 min),
+``mux_function`` 415 s at ss_cold (45 min), ``sfdr`` 253 s at tt (60 min) and the
+droop bench 211 s (30 min). Every other run took under 4 min. Each is a wall time with
+the other runs of the configuration beside it, so it is longer than the CPU time in the
+table above. An earlier reading of this kind, on aa3b62e, left out the own checks. In
+the clean-clone run on 00816e9 the droop bench, with its behavioural clocks, took
+27 min beside the configurations against its 30 min time-out, and in a later CI run of
+the same commit the check reported that its run had exited abnormally, with no other
+line (doc/failures.rst).

@@ -381,8 +381,8 @@ configs/own_checks.toml trim_supply_droop --corner tt``, on the extracted core, 
 took 1479 s of CPU. Beside the three configurations of ``make test`` it took 27 min
 of wall time in the clean-clone run on 00816e9, close to the 30 min time-out of a
 signoff run, and in a later CI run of the same commit the own check failed because
-its run had exited abnormally. Tcl's closing line was the only cause that the check printed, so
-the time-out is the likely cause rather than a seen one. Why ngspice takes so many
+its run had exited abnormally. Tcl's closing line was the only cause that the check
+printed, so the time-out is the likely cause rather than a seen one. Why ngspice takes so many
 more steps with the behavioural sources was not analysed.
 
 Fix: the bench writes each clock as a piecewise-linear source at the corners of the
